@@ -1,6 +1,5 @@
-* Four 25% phases from kit cells, as the LO ports expect them
 .subckt lo_drive vdd_lo vss lo0 lo1 lo2 lo3 params: period=1.1111111n edge=20p
-* Ideal pulses drive the kit cells only; the IP sees the last stage's own edges.
+* Ideal pulses drive the kit cells only, so the IP sees the last stage's own edges.
 Vp0 p0 vss pulse({vdd} 0 {0*period/4} {edge} {edge} {period/4-edge} {period})
 Vp1 p1 vss pulse({vdd} 0 {1*period/4} {edge} {edge} {period/4-edge} {period})
 Vp2 p2 vss pulse({vdd} 0 {2*period/4} {edge} {edge} {period/4-edge} {period})
@@ -11,7 +10,7 @@ Xd2 lo2 p2 vdd_lo vss lo_stage
 Xd3 lo3 p3 vdd_lo vss lo_stage
 .ends lo_drive
 
-* buffer into four inverters in parallel, about 1 pF per phase at 900 MHz
+* buffer into four inverters in parallel
 .subckt lo_stage out in vdd_lo vss
 Xpre mid in vdd_lo vss sg13g2_buf_16
 Xo1 out mid vdd_lo vss sg13g2_inv_16
