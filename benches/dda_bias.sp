@@ -1,0 +1,51 @@
+dda tail current and gain into the LNA load
+
+.param fin=900e6 vin=5m
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vbias vdd vdd_bias 0
+Vamp vdd vdd_amp 0
+Xbias vdd_bias 0 vbp vbn vlo bias
+
+* INPUTS
+* Reference branch driven, notch branch held at 0 V through the same source resistance.
+Vrp srp 0 sin(0 {vin} {fin})
+Vrn srn 0 sin(0 {-vin} {fin})
+Rrp srp inr_p 100
+Rrn srn inr_n 100
+Rnp inn_p 0 100
+Rnn inn_n 0 100
+Xdda vdd_amp 0 vbp inr_p inr_n inn_p inn_n out_p out_n dda
+
+* LNA AND ENVELOPE LOAD
+Xlna out_p out_n 0 rppd w=0.5u l=9.6u b=0     ; 5 kohm differential
+Xclp out_p 0 cap_cmim w=12.9u l=12.9u         ; 250 fF
+Xcln out_n 0 cap_cmim w=12.9u l=12.9u
+Xcep out_p 0 cap_cmim w=8.2u l=8.2u           ; envelope input, 100 fF
+Xcen out_n 0 cap_cmim w=8.2u l=8.2u
+
+.control
+save vdd inr_p inr_n out_p out_n i(Vamp) xdda.xcore.tail_r
+tran 10p 200n 40n
+linearize
+let f = 900e6
+let cs = cos(2*pi*f*time)
+let sn = sin(2*pi*f*time)
+let vi = v(inr_p) - v(inr_n)
+let vo = v(out_p) - v(out_n)
+let ai = 2*sqrt(mean(vi*cs)^2 + mean(vi*sn)^2)
+let ao = 2*sqrt(mean(vo*cs)^2 + mean(vo*sn)^2)
+let dda_gain_db = 20*log10(ao/ai)
+* Each pair's tail takes half of the supply current, less the small common-mode pull-up.
+let dda_tail_ua = 1e6*mean(i(Vamp))/2
+let dda_mw = 1e3*mean(i(Vamp))*mean(v(vdd))
+let dda_out_cm = mean((v(out_p) + v(out_n))/2)
+let dda_tail_v = mean(v(xdda.xcore.tail_r))
+echo "dda_gain_db = $&dda_gain_db"
+echo "dda_tail_ua = $&dda_tail_ua"
+echo "dda_mw = $&dda_mw"
+echo "dda_out_cm = $&dda_out_cm"
+echo "dda_tail_v = $&dda_tail_v"
+.endc
+.end

@@ -1,0 +1,42 @@
+.subckt dda vdd vss vbp inr_p inr_n inn_p inn_n out_p out_n
+* The common-mode loop is closed here, outside the core, so that the loop bench can open it.
+Xcore vdd vss vbp inr_p inr_n inn_p inn_n out_p out_n cm cm dda_core
+.ends dda
+
+.subckt dda_core vdd vss vbp inr_p inr_n inn_p inn_n out_p out_n sense gate
+
+* TAIL BIAS
+Xrt vbp tbias vss rppd w=0.5u l=50u b=0         ; about 26 kohm
+Xct tbias vdd cap_cmim w=40u l=40u              ; about 2.4 pF, holds vsg against a supply tone
+
+* REFERENCE PAIR
+Xtr1 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u    ; four vbp units
+Xtr2 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xtr3 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xtr4 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u  ; bulk at vdd lifts the source for drain headroom
+Xr2 out_p inr_n tail_r vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+
+* NOTCH PAIR
+Xtn1 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xtn2 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xtn3 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xtn4 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+Xn1 out_p inn_p tail_n vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+Xn2 out_n inn_n tail_n vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+
+* LOADS
+* The loads are wide so that the output common mode sits below the input sources by a saturation voltage.
+Xl1 out_p gate vss vss sg13_lv_nmos w=120u l=0.5u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u
+Xl2 out_n gate vss vss sg13_lv_nmos w=120u l=0.5u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u
+
+* DIFFERENTIAL LOAD
+Xrd out_p out_n vss rppd w=1u l=5u b=0          ; sets the gain
+
+* COMMON-MODE SENSE
+* The pull-up lifts the load gates above the output common mode, so the outputs sit
+* low enough to leave the 0 V input pairs in saturation.
+Xs1 out_p sense vss rppd w=0.5u l=4u b=0
+Xs2 out_n sense vss rppd w=0.5u l=4u b=0
+Xup vdd sense vss rppd w=0.5u l=10u b=0
+.ends dda_core
