@@ -1,0 +1,137 @@
+gm_unit resistive feedback loop gain, gm1 and gm2 half circuits
+
+* Each side of a group is rebuilt here from gm_unit_core and gm_unit_feedback with a probe
+* between the feedback resistors and the gates. The header is half of the group's, and
+* vdd_h is grounded for the differential mode by an ideal capacitor.
+
+.include ../spice/gm_unit.spice
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vbp vbn vlo bias
+
+* GM1 HALF, 50 OHM SOURCE, 250 OHM LOAD
+Xrg1 vbp gate1 0 rppd w=0.5u l=50u b=0
+Xcg1 gate1 vdd cap_cmim w=40u l=40u
+Xh11 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh12 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh13 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh14 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh15 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Cvh1 vh1 0 1u
+Rs1 in1 0 50
+Xri1 in1 0 0 rppd w=0.5u l=19u b=0
+Xci1 in1 gin1 cap_cmim w=82u l=82u
+Xco1 gout1 out1 cap_cmim w=73u l=73u
+Xro1 out1 0 0 rppd w=0.5u l=19u b=0
+Xrl1 out1 0 0 rppd w=4u l=3.6u b=0
+Xu11 vh1 0 gin1 gout1 gm_unit_core
+Xu12 vh1 0 gin1 gout1 gm_unit_core
+Xu13 vh1 0 gin1 gout1 gm_unit_core
+Xu14 vh1 0 gin1 gout1 gm_unit_core
+Xu15 vh1 0 gin1 gout1 gm_unit_core
+Xu16 vh1 0 gin1 gout1 gm_unit_core
+Xu17 vh1 0 gin1 gout1 gm_unit_core
+Xu18 vh1 0 gin1 gout1 gm_unit_core
+Xu19 vh1 0 gin1 gout1 gm_unit_core
+Xu110 vh1 0 gin1 gout1 gm_unit_core
+Xf11 gout1 fb1 0 gm_unit_feedback
+Xf12 gout1 fb1 0 gm_unit_feedback
+Xf13 gout1 fb1 0 gm_unit_feedback
+Xf14 gout1 fb1 0 gm_unit_feedback
+Xf15 gout1 fb1 0 gm_unit_feedback
+Xf16 gout1 fb1 0 gm_unit_feedback
+Xf17 gout1 fb1 0 gm_unit_feedback
+Xf18 gout1 fb1 0 gm_unit_feedback
+Xf19 gout1 fb1 0 gm_unit_feedback
+Xf110 gout1 fb1 0 gm_unit_feedback
+Vprobe1 fb1 gin1 dc 0 ac 1
+Iz1 0 gin1 dc 0 ac 0
+
+* GM2 HALF, 250 OHM SOURCE AND LOAD
+Xrg2 vbp gate2 0 rppd w=0.5u l=50u b=0
+Xcg2 gate2 vdd cap_cmim w=40u l=40u
+Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.1u pd=32.1u
+Cvh2 vh2 0 1u
+Xrs2 in2 0 0 rppd w=4u l=3.6u b=0
+Xri2 in2 0 0 rppd w=0.5u l=19u b=0
+Xci2 in2 gin2 cap_cmim w=82u l=82u
+Xco2 gout2 out2 cap_cmim w=58u l=58u
+Xro2 out2 0 0 rppd w=0.5u l=19u b=0
+Xrl2 out2 0 0 rppd w=4u l=3.6u b=0
+Xu21 vh2 0 gin2 gout2 gm_unit_core
+Xu22 vh2 0 gin2 gout2 gm_unit_core
+Xu23 vh2 0 gin2 gout2 gm_unit_core
+Xu24 vh2 0 gin2 gout2 gm_unit_core
+Xu25 vh2 0 gin2 gout2 gm_unit_core
+Xf21 gout2 fb2 0 gm_unit_feedback
+Xf22 gout2 fb2 0 gm_unit_feedback
+Xf23 gout2 fb2 0 gm_unit_feedback
+Xf24 gout2 fb2 0 gm_unit_feedback
+Xf25 gout2 fb2 0 gm_unit_feedback
+Vprobe2 fb2 gin2 dc 0 ac 1
+Iz2 0 gin2 dc 0 ac 0
+
+.control
+* Middlebrook double injection: T = (Tv*Ti - 1)/(Tv + Ti + 2)
+ac dec 40 1e6 2e10
+let tv1 = -v(fb1)/v(gin1)
+let tv2 = -v(fb2)/v(gin2)
+alter @Vprobe1[acmag] = 0
+alter @Vprobe2[acmag] = 0
+alter @Iz1[acmag] = 1
+alter @Iz2[acmag] = 1
+ac dec 40 1e6 2e10
+let ti1 = -i(Vprobe1)/(1 + i(Vprobe1))
+let ti2 = -i(Vprobe2)/(1 + i(Vprobe2))
+let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
+let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+
+* PHASE MARGIN AT THE LAST UNITY CROSSING
+let pm = vector(2)
+let fc = vector(2)
+let lf = vector(2)
+foreach k 1 2
+  let t = t$k
+  let mt = mag(t)
+  let ph = 180/pi*cph(t)
+  let ph = ph - 360*floor((ph[0] + 180)/360)
+  let n = length(mt)
+  let i = 0
+  let found = -1
+  while i < n - 1
+    if mt[i] >= 1
+      if mt[i+1] < 1
+        let found = i
+      end
+    end
+    let i = i + 1
+  end
+  let idx = $k - 1
+  let lf[idx] = db(mt[0])
+  if found >= 0
+    let pm[idx] = 180 + ph[found]
+    let fc[idx] = real(frequency[found])
+  else
+    let pm[idx] = -999
+    let fc[idx] = 0
+  end
+end
+let gm1_pm = pm[0]
+let gm2_pm = pm[1]
+let gm1_fc_mhz = real(fc[0])/1e6
+let gm2_fc_mhz = real(fc[1])/1e6
+let gm1_lowfreq_db = lf[0]
+let gm2_lowfreq_db = lf[1]
+let phase_margin_deg = vecmin(pm)
+echo "gm1_pm_deg = $&gm1_pm"
+echo "gm2_pm_deg = $&gm2_pm"
+echo "gm1_crossing_mhz = $&gm1_fc_mhz"
+echo "gm2_crossing_mhz = $&gm2_fc_mhz"
+echo "gm1_loop_lf_db = $&gm1_lowfreq_db"
+echo "gm2_loop_lf_db = $&gm2_lowfreq_db"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end
