@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbn vlo bias
 
 * GM1 HALF, 50 OHM SOURCE, 250 OHM LOAD
-Xrg1 vbp gate1 0 rppd w=0.5u l=50u b=0
+Xrg1 vbp gate1 0 rppd w=0.5u l=19u b=0
 Xcg1 gate1 vdd cap_cmim w=40u l=40u
 Xh11 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
 Xh12 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
@@ -49,7 +49,7 @@ Vprobe1 fb1 gin1 dc 0 ac 1
 Iz1 0 gin1 dc 0 ac 0
 
 * GM2 HALF, 250 OHM SOURCE AND LOAD
-Xrg2 vbp gate2 0 rppd w=0.5u l=50u b=0
+Xrg2 vbp gate2 0 rppd w=0.5u l=19u b=0
 Xcg2 gate2 vdd cap_cmim w=40u l=40u
 Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
 Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u

@@ -6,7 +6,7 @@ Xcore vdd vss vbp inr_p inr_n inn_p inn_n out_p out_n cm cm dda_core
 .subckt dda_core vdd vss vbp inr_p inr_n inn_p inn_n out_p out_n sense gate
 
 * TAIL BIAS
-Xrt vbp tbias vss rppd w=0.5u l=50u b=0         ; about 26 kohm
+Xrt vbp tbias vss rppd w=0.5u l=19u b=0         ; about 10 kohm
 Xct tbias vdd cap_cmim w=40u l=40u              ; about 2.4 pF, holds vsg against a supply tone
 
 * REFERENCE PAIR

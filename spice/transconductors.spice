@@ -2,8 +2,8 @@
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg vbp gate vss rppd w=0.5u l=50u b=0                   ; about 26 kohm
-Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 2.5 MHz
+Xrg vbp gate vss rppd w=0.5u l=19u b=0                   ; about 10 kohm, with the gates near 5 pF
+Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 3 MHz
 Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
 Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
 Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
@@ -54,8 +54,8 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg vbp gate vss rppd w=0.5u l=50u b=0                   ; about 26 kohm
-Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 2.5 MHz
+Xrg vbp gate vss rppd w=0.5u l=19u b=0                   ; about 10 kohm, with the gates near 5 pF
+Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 3 MHz
 Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
 Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
 Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
