@@ -3,7 +3,9 @@ dda tail current and gain into the LNA load
 .param fin=900e6 vin=5m
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+* Vstep lifts the supply by 10 mV for the second run.
+Vdd vsup 0 {vdd}
+Vstep vdd vsup 0
 Vbias vdd vdd_bias 0
 Vamp vdd vdd_amp 0
 Xbias vdd_bias 0 vbp vbn vlo bias
@@ -27,25 +29,44 @@ Xcen out_n 0 cap_cmim w=8.2u l=8.2u
 
 .control
 save vdd inr_p inr_n out_p out_n i(Vamp) xdda.xcore.tail_r
-tran 10p 200n 40n
-linearize
 let f = 900e6
-let cs = cos(2*pi*f*time)
-let sn = sin(2*pi*f*time)
-let vi = v(inr_p) - v(inr_n)
-let vo = v(out_p) - v(out_n)
-let ai = 2*sqrt(mean(vi*cs)^2 + mean(vi*sn)^2)
-let ao = 2*sqrt(mean(vo*cs)^2 + mean(vo*sn)^2)
-let dda_gain_db = 20*log10(ao/ai)
+foreach run 0 1
+  if $run = 1
+    alter Vstep dc = 0.01
+  end
+  tran 10p 200n 40n
+  linearize
+
+* AMPLITUDES AT 900 MHZ OVER THE LAST 160 NS
+  let cs = cos(2*pi*f*time)
+  let sn = sin(2*pi*f*time)
+  let vi = v(inr_p) - v(inr_n)
+  let vo = v(out_p) - v(out_n)
+  let ai = 2*sqrt(mean(vi*cs)^2 + mean(vi*sn)^2)
+  let ao = 2*sqrt(mean(vo*cs)^2 + mean(vo*sn)^2)
+  let a = ao/ai
+  let isup = mean(i(Vamp))
+  let cm = mean((v(out_p) + v(out_n))/2)
+  let vt = mean(v(xdda.xcore.tail_r))
+  let vs = mean(v(vdd))
+  set a_$run = "$&a"
+  set i_$run = "$&isup"
+  set cm_$run = "$&cm"
+  set vt_$run = "$&vt"
+  set vs_$run = "$&vs"
+end
+
+* FIGURES
 * Each pair's tail takes half of the supply current, less the small common-mode pull-up.
-let dda_tail_ua = 1e6*mean(i(Vamp))/2
-let dda_mw = 1e3*mean(i(Vamp))*mean(v(vdd))
-let dda_out_cm = mean((v(out_p) + v(out_n))/2)
-let dda_tail_v = mean(v(xdda.xcore.tail_r))
+let dda_gain_db = 20*log10($a_0)
+let dda_supply_pct = 100*($a_1/$a_0 - 1)
+let dda_tail_ua = 1e6*$i_0/2
+let dda_mw = 1e3*$i_0*$vs_0
 echo "dda_gain_db = $&dda_gain_db"
+echo "dda_supply_pct = $&dda_supply_pct"
 echo "dda_tail_ua = $&dda_tail_ua"
 echo "dda_mw = $&dda_mw"
-echo "dda_out_cm = $&dda_out_cm"
-echo "dda_tail_v = $&dda_tail_v"
+echo "dda_out_cm = $cm_0"
+echo "dda_tail_v = $vt_0"
 .endc
 .end

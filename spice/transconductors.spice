@@ -17,7 +17,7 @@ Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u 
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=82u l=82u
+Xci_p in_p gin_p cap_cmim w=105u l=105u
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
@@ -33,7 +33,7 @@ Xco_p gout_p out_p cap_cmim w=73u l=73u
 Xro_p out_p vss vss rppd w=0.5u l=19u b=0
 
 * N SIDE
-Xci_n in_n gin_n cap_cmim w=82u l=82u
+Xci_n in_n gin_n cap_cmim w=105u l=105u
 Xri_n in_n vss vss rppd w=0.5u l=19u b=0
 Xun1 vdd_h vss gin_n gout_n gm_unit
 Xun2 vdd_h vss gin_n gout_n gm_unit
@@ -64,25 +64,25 @@ Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u p
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=45u l=45u
+Xci_p in_p gin_p cap_cmim w=75u l=75u
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
 Xup3 vdd_h vss gin_p gout_p gm_unit
 Xup4 vdd_h vss gin_p gout_p gm_unit
 Xup5 vdd_h vss gin_p gout_p gm_unit
-Xco_p gout_p out_p cap_cmim w=82u l=82u
+Xco_p gout_p out_p cap_cmim w=105u l=105u
 Xro_p out_p vss vss rppd w=0.5u l=19u b=0
 
 * N SIDE
-Xci_n in_n gin_n cap_cmim w=45u l=45u
+Xci_n in_n gin_n cap_cmim w=75u l=75u
 Xri_n in_n vss vss rppd w=0.5u l=19u b=0
 Xun1 vdd_h vss gin_n gout_n gm_unit
 Xun2 vdd_h vss gin_n gout_n gm_unit
 Xun3 vdd_h vss gin_n gout_n gm_unit
 Xun4 vdd_h vss gin_n gout_n gm_unit
 Xun5 vdd_h vss gin_n gout_n gm_unit
-Xco_n gout_n out_n cap_cmim w=82u l=82u
+Xco_n gout_n out_n cap_cmim w=105u l=105u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .ends gm2
