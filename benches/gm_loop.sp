@@ -11,17 +11,21 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbn vlo bias
 
 * GM1 HALF, 50 OHM SOURCE, 250 OHM LOAD
-Xrg1 vbp gate1 0 rppd w=0.5u l=19u b=0
+Xcp1 nd1 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xnd1 nd1 nd1 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc1 pd1 nd1 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xrg1 pd1 gate1 0 rppd w=1u l=19u b=0
 Xcg1 gate1 vdd cap_cmim w=40u l=40u
-Xh11 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh12 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh13 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh14 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh15 vh1 gate1 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+Xh11 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh12 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh13 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh14 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh15 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 Cvh1 vh1 0 1u
 Rs1 in1 0 50
 Xri1 in1 0 0 rppd w=0.5u l=19u b=0
-Xci1 in1 gin1 cap_cmim w=82u l=82u
+Xci1 in1 gin1 cap_cmim w=105u l=105u
 Xco1 gout1 out1 cap_cmim w=73u l=73u
 Xro1 out1 0 0 rppd w=0.5u l=19u b=0
 Xrl1 out1 0 0 rppd w=4u l=3.6u b=0
@@ -49,15 +53,19 @@ Vprobe1 fb1 gin1 dc 0 ac 1
 Iz1 0 gin1 dc 0 ac 0
 
 * GM2 HALF, 250 OHM SOURCE AND LOAD
-Xrg2 vbp gate2 0 rppd w=0.5u l=19u b=0
+Xcp2 nd2 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xnd2 nd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc2 pd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xrg2 pd2 gate2 0 rppd w=1u l=19u b=0
 Xcg2 gate2 vdd cap_cmim w=40u l=40u
-Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.1u pd=32.1u
+Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 Cvh2 vh2 0 1u
 Xrs2 in2 0 0 rppd w=4u l=3.6u b=0
 Xri2 in2 0 0 rppd w=0.5u l=19u b=0
-Xci2 in2 gin2 cap_cmim w=82u l=82u
+Xci2 in2 gin2 cap_cmim w=75u l=75u
 Xco2 gout2 out2 cap_cmim w=58u l=58u
 Xro2 out2 0 0 rppd w=0.5u l=19u b=0
 Xrl2 out2 0 0 rppd w=4u l=3.6u b=0

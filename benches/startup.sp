@@ -29,7 +29,7 @@ Xcep out_p 0 cap_cmim w=8.2u l=8.2u
 Xcen out_n 0 cap_cmim w=8.2u l=8.2u
 
 .control
-save i(Vdd) vbp vbn vlo xgm1.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
+save vdd i(Vdd) vbp vbn vlo xgm1.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
 tran 0.2n 1.2u uic
 
 * SETTLING TO 1% OF THE FINAL VALUE
@@ -68,8 +68,8 @@ let settle_ns = 1e9*(worst - ramp_end)
 echo "settle_ns = $&settle_ns"
 
 * SUPPLY POWER OVER THE LAST 100 NS, NO SIGNAL
-meas tran supply_ua avg i(Vdd) from=1.1u to=1.2u
-let frontend_mw = -1e3*supply_ua*v(vdd)[length(time) - 1]
+meas tran supply_a avg i(Vdd) from=1.1u to=1.2u
+let frontend_mw = -1e3*supply_a*v(vdd)[length(time) - 1]
 echo "frontend_mw = $&frontend_mw"
 .endc
 .end

@@ -1,19 +1,27 @@
 .subckt gm1 vdd vss vbp in_p in_n out_p out_n
 
+* HEADER BIAS
+* The header runs at a quarter of the vbp current density, so it stays in
+* saturation with about 0.15 V across it, where the inverters leave little room at slow_cold.
+Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
+Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg vbp gate vss rppd w=0.5u l=19u b=0                   ; about 10 kohm, with the gates near 5 pF
-Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 3 MHz
-Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh9 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
+Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
+Xcg gate vdd cap_cmim w=40u l=40u
+Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh9 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
@@ -52,15 +60,23 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .subckt gm2 vdd vss vbp in_p in_n out_p out_n
 
+* HEADER BIAS
+* The header runs at a quarter of the vbp current density, so it stays in
+* saturation with about 0.15 V across it, where the inverters leave little room at slow_cold.
+Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
+Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg vbp gate vss rppd w=0.5u l=19u b=0                   ; about 10 kohm, with the gates near 5 pF
-Xcg gate vdd cap_cmim w=40u l=40u                        ; about 2.4 pF, corner near 3 MHz
-Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
-Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  ; five vbp units
+Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
+Xcg gate vdd cap_cmim w=40u l=40u
+Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
@@ -71,7 +87,7 @@ Xup2 vdd_h vss gin_p gout_p gm_unit
 Xup3 vdd_h vss gin_p gout_p gm_unit
 Xup4 vdd_h vss gin_p gout_p gm_unit
 Xup5 vdd_h vss gin_p gout_p gm_unit
-Xco_p gout_p out_p cap_cmim w=105u l=105u
+Xco_p gout_p out_p cap_cmim w=58u l=58u
 Xro_p out_p vss vss rppd w=0.5u l=19u b=0
 
 * N SIDE
@@ -82,7 +98,7 @@ Xun2 vdd_h vss gin_n gout_n gm_unit
 Xun3 vdd_h vss gin_n gout_n gm_unit
 Xun4 vdd_h vss gin_n gout_n gm_unit
 Xun5 vdd_h vss gin_n gout_n gm_unit
-Xco_n gout_n out_n cap_cmim w=105u l=105u
+Xco_n gout_n out_n cap_cmim w=58u l=58u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .ends gm2
