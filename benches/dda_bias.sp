@@ -12,8 +12,8 @@ Xbias vdd_bias 0 vbp vbn vlo bias
 
 * INPUTS
 * Reference branch driven, notch branch held at 0 V through the same source resistance.
-Vrp srp 0 sin(0 {vin} {fin})
-Vrn srn 0 sin(0 {-vin} {fin})
+Vrp srp 0 dc 0 ac 0.5 sin(0 {vin} {fin})
+Vrn srn 0 dc 0 ac -0.5 sin(0 {-vin} {fin})
 Rrp srp inr_p 100
 Rrn srn inr_n 100
 Rnp inn_p 0 100
@@ -68,5 +68,18 @@ echo "dda_tail_ua = $&dda_tail_ua"
 echo "dda_mw = $&dda_mw"
 echo "dda_out_cm = $cm_0"
 echo "dda_tail_v = $vt_0"
+
+* SMALL-SIGNAL BANDWIDTH
+* The amplifier is not switched, so an AC sweep is valid here.
+alter Vstep dc = 0
+ac dec 40 1e7 2e10
+let g = db((v(out_p) - v(out_n))/(v(inr_p) - v(inr_n)))
+let g3 = g[0] - 3
+let k = 0
+while g[k] > g3
+  let k = k + 1
+end
+let dda_bw_ghz = real(frequency[k])/1e9
+echo "dda_bw_ghz = $&dda_bw_ghz"
 .endc
 .end

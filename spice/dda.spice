@@ -14,16 +14,16 @@ Xtr1 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6
 Xtr2 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtr3 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtr4 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u  ; bulk at vdd lifts the source for drain headroom
-Xr2 out_p inr_n tail_r vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u  ; bulk at vdd lifts the source for drain headroom
+Xr2 out_p inr_n tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 
 * NOTCH PAIR
 Xtn1 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtn2 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtn3 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtn4 tail_n tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xn1 out_p inn_p tail_n vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
-Xn2 out_n inn_n tail_n vdd sg13_lv_pmos w=200u l=0.2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
+Xn1 out_p inn_p tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
+Xn2 out_n inn_n tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 
 * LOADS
 * The loads are wide so that the output common mode sits below the input sources by a saturation voltage.
