@@ -1,0 +1,101 @@
+Envelope and comparator deciding between residues one and two trim steps apart
+
+.param tclk=17.7778n frame={32*tclk} start=150n edge=80p
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vbp vbn vlo bias
+
+* RESIDUE SOURCE
+* An 850 MHz tone per side through 300 ohm, its amplitude stepped per frame.
+* Hold A sees the first value and hold B the second (mV per side).
+*   frame   1     2     3     4     5     6
+*   A      12.0  12.5  12.0  13.0  12.5  13.0
+*   B      12.5  12.0  13.0  12.0  13.0  12.5
+Vamp amp 0 pwl(
++ 0.000n 12m 363.333n 12m 364.333n 12.5m 717.889n 12.5m 718.889n 12.5m 932.222n 12.5m
++ 933.222n 12m 1286.778n 12m 1287.778n 12m 1501.111n 12m 1502.111n 13m 1855.667n 13m
++ 1856.667n 13m 2070.000n 13m 2071.000n 12m 2424.556n 12m 2425.556n 12.5m 2638.889n 12.5m
++ 2639.889n 13m 2993.444n 13m 2994.444n 13m 3207.778n 13m 3208.778n 12.5m 3562.333n 12.5m)
+Bp src_p 0 v = {vdd/2} + v(amp)*sin(2*pi*850e6*time)
+Bn src_n 0 v = {vdd/2} - v(amp)*sin(2*pi*850e6*time)
+Rp src_p in_p 300
+Rn src_n in_n 300
+
+* CONTROLS
+* The step search's timing in each 32-cycle frame: hold A closed in cycles
+* 8 to 11, the code changes at 12, hold B closed in 20 to 23, strobes in 25
+* and 27, swap high in 26 and 27.
+Vcal cal_src 0 {vdd}
+Vsa sa_src 0 pulse(0 {vdd} {start+8*tclk} {edge} {edge} {4*tclk-edge} {frame})
+Vsb sb_src 0 pulse(0 {vdd} {start+20*tclk} {edge} {edge} {4*tclk-edge} {frame})
+Vst1 st_src st_mid pulse(0 {vdd} {start+25*tclk} {edge} {edge} {tclk-edge} {frame})
+Vst2 st_mid 0 pulse(0 {vdd} {start+27*tclk} {edge} {edge} {tclk-edge} {frame})
+Vsw sw_src 0 pulse(0 {vdd} {start+26*tclk} {edge} {edge} {2*tclk-edge} {frame})
+Xbc cal_en cal_src vdd 0 sg13g2_buf_1
+Xba sample_a sa_src vdd 0 sg13g2_buf_1
+Xbb sample_b sb_src vdd 0 sg13g2_buf_1
+Xbs strobe st_src vdd 0 sg13g2_buf_1
+Xbw swap sw_src vdd 0 sg13g2_buf_1
+
+* DETECTOR
+Xenv vdd 0 vbp vbn cal_en in_p in_n sample_a sample_b hold_a hold_b envelope
+Xcmp vdd 0 hold_a hold_b strobe swap cmp comparator
+
+.control
+set num_threads=1
+save v(hold_a) v(hold_b) v(cmp) v(vdd)
+tran 40p 3573n 0 40p
+
+* DECISIONS
+* Hold B lower than hold A is the right answer in frames 2, 4 and 6: then
+* the first strobe must read 1 and the swapped one 0, elsewhere the reverse.
+let tclk = 17.7778e-9
+let frame = 32*tclk
+meas tran supply find v(vdd) at=100n
+let half = supply/2
+let expected = 0*vector(6)
+let expected[1] = 1
+let expected[3] = 1
+let expected[5] = 1
+let wrong = 0
+let one_step = 1000
+let two_step = 1000
+let i = 0
+while i < 6
+  let t_hold = 150e-9 + i*frame + 25*tclk - 1e-9
+  let t_first = 150e-9 + i*frame + 26*tclk - 1e-9
+  let t_second = 150e-9 + i*frame + 28*tclk - 1e-9
+  meas tran first find v(cmp) at=$&t_first
+  meas tran second find v(cmp) at=$&t_second
+  meas tran held_a find v(hold_a) at=$&t_hold
+  meas tran held_b find v(hold_b) at=$&t_hold
+  let says_lower = (first gt half) and (second lt half)
+  let says_higher = (first lt half) and (second gt half)
+  let margin = (held_a - held_b)*1e3
+  if expected[i] eq 0
+    let right = says_higher
+    let margin = -margin
+  else
+    let right = says_lower
+  end
+  if right eq 0
+    let wrong = wrong + 1
+  end
+  if i eq 2 or i eq 3
+    if margin lt two_step
+      let two_step = margin
+    end
+  else
+    if margin lt one_step
+      let one_step = margin
+    end
+  end
+  echo frame $&i first $&first second $&second held difference $&margin mV right $&right
+  let i = i + 1
+end
+echo "decisions_wrong = $&wrong"
+echo "held_margin_half_mv_mv = $&one_step"
+echo "held_margin_one_mv_mv = $&two_step"
+.endc
+.end
