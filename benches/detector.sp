@@ -9,14 +9,18 @@ Xbias vdd 0 vbp vbn vlo bias
 * RESIDUE SOURCE
 * An 850 MHz tone per side through 300 ohm, its amplitude stepped per frame.
 * Hold A sees the first value and hold B the second (mV per side).
-*   frame   1     2     3     4     5     6
-*   A      12.0  12.5  12.0  13.0  12.5  13.0
-*   B      12.5  12.0  13.0  12.0  13.0  12.5
+*   frame   1     2     3     4     5     6     7     8
+*   A      12.0  12.5  12.0  13.0  12.5  13.0  24.0  12.0
+*   B      12.5  12.0  13.0  12.0  13.0  12.5  12.0  12.0
+* Frame 7 steps the residue down by a factor of two when the code changes,
+* and frame 8 holds the same residue long settled on both holds.
 Vamp amp 0 pwl(
 + 0.000n 12m 363.333n 12m 364.333n 12.5m 717.889n 12.5m 718.889n 12.5m 932.222n 12.5m
 + 933.222n 12m 1286.778n 12m 1287.778n 12m 1501.111n 12m 1502.111n 13m 1855.667n 13m
 + 1856.667n 13m 2070.000n 13m 2071.000n 12m 2424.556n 12m 2425.556n 12.5m 2638.889n 12.5m
-+ 2639.889n 13m 2993.444n 13m 2994.444n 13m 3207.778n 13m 3208.778n 12.5m 3562.333n 12.5m)
++ 2639.889n 13m 2993.444n 13m 2994.444n 13m 3207.778n 13m 3208.778n 12.5m 3562.333n 12.5m
++ 3563.333n 24m 3776.667n 24m 3777.667n 12m 4131.222n 12m 4132.222n 12m 4345.556n 12m
++ 4346.556n 12m 4700.111n 12m)
 Bp src_p 0 v = {vdd/2} + v(amp)*sin(2*pi*850e6*time)
 Bn src_n 0 v = {vdd/2} - v(amp)*sin(2*pi*850e6*time)
 Rp src_p in_p 300
@@ -45,24 +49,27 @@ Xcmp vdd 0 hold_a hold_b strobe swap cmp comparator
 .control
 set num_threads=1
 save v(hold_a) v(hold_b) v(cmp) v(vdd)
-tran 40p 3573n 0 40p
+tran 40p 4711n 0 40p
 
 * DECISIONS
-* Hold B lower than hold A is the right answer in frames 2, 4 and 6: then
+* Hold B lower than hold A is the right answer in frames 2, 4, 6 and 7: then
 * the first strobe must read 1 and the swapped one 0, elsewhere the reverse.
+* Frame 8 is a tie and only gives the settling error (hold B of frame 7
+* against hold B of frame 8) and the mismatch of the two holds.
 let tclk = 17.7778e-9
 let frame = 32*tclk
 meas tran supply find v(vdd) at=100n
 let half = supply/2
-let expected = 0*vector(6)
+let expected = 0*vector(7)
 let expected[1] = 1
 let expected[3] = 1
 let expected[5] = 1
+let expected[6] = 1
 let wrong = 0
 let one_step = 1000
 let two_step = 1000
 let i = 0
-while i < 6
+while i < 7
   let t_hold = 150e-9 + i*frame + 25*tclk - 1e-9
   let t_first = 150e-9 + i*frame + 26*tclk - 1e-9
   let t_second = 150e-9 + i*frame + 28*tclk - 1e-9
@@ -86,7 +93,8 @@ while i < 6
     if margin lt two_step
       let two_step = margin
     end
-  else
+  end
+  if i lt 2 or i eq 4 or i eq 5
     if margin lt one_step
       let one_step = margin
     end
@@ -94,8 +102,19 @@ while i < 6
   echo frame $&i first $&first second $&second held difference $&margin mV right $&right
   let i = i + 1
 end
+
+* SETTLING AND HOLD MISMATCH
+let t_step = 150e-9 + 6*frame + 25*tclk - 1e-9
+let t_tie = 150e-9 + 7*frame + 25*tclk - 1e-9
+meas tran stepped_b find v(hold_b) at=$&t_step
+meas tran settled_b find v(hold_b) at=$&t_tie
+meas tran settled_a find v(hold_a) at=$&t_tie
+let settle_error = abs(stepped_b - settled_b)*1e3
+let hold_mismatch = (settled_a - settled_b)*1e3
 echo "decisions_wrong = $&wrong"
-echo "held_margin_half_mv_mv = $&one_step"
-echo "held_margin_one_mv_mv = $&two_step"
+echo "margin_half_mv_apart_mv = $&one_step"
+echo "margin_one_mv_apart_mv = $&two_step"
+echo "settle_error_mv = $&settle_error"
+echo "hold_mismatch_mv = $&hold_mismatch"
 .endc
 .end
