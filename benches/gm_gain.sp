@@ -5,9 +5,9 @@ gm1 and gm2 transconductance and supply sensitivity
 .param fin=900e6 vin=5m
 
 * SUPPLY
-* Vstep lifts the supply by 10 mV for the second run.
+* Vstep lifts the supply by 10 mV for the second run, and carries a 10 mV 50 MHz tone in the third.
 Vdd vsup 0 {vdd}
-Vstep vdd vsup 0
+Vstep vdd vsup dc 0 sin(0 0 50e6)
 Vbias vdd vdd_bias 0
 Vg1 vdd vdd_g1 0
 Vg2 vdd vdd_g2 0
@@ -38,9 +38,14 @@ Vi2n l2n 0 0
 .control
 save vdd in1p in1n in2p in2n out1p out1n out2p out2n i(Vi1p) i(Vi1n) i(Vi2p) i(Vi2n) i(Vg1) i(Vg2) i(Vbias)
 let f = 900e6
-foreach run 0 1
+foreach run 0 1 2
   if $run = 1
-    alter Vstep dc = 0.01
+    alter @Vstep[dc] = 0.01
+    alter @Vstep[sin] = [ 0.01 0 50e6 ]
+  end
+  if $run = 2
+    alter @Vstep[dc] = 0
+    alter @Vstep[sin] = [ 0 0.01 50e6 ]
   end
   tran 10p 200n 40n
   linearize
@@ -67,6 +72,16 @@ foreach run 0 1
   let p1 = 1e3*mean(i(Vg1))*v(vdd)[0]
   let p2 = 1e3*mean(i(Vg2))*v(vdd)[0]
   let pb = 1e3*mean(i(Vbias))*v(vdd)[0]
+  let c850 = cos(2*pi*850e6*time)
+  let s850 = sin(2*pi*850e6*time)
+  let c950 = cos(2*pi*950e6*time)
+  let s950 = sin(2*pi*950e6*time)
+  let sb1 = sqrt(mean(vo1*c850)^2 + mean(vo1*s850)^2) + sqrt(mean(vo1*c950)^2 + mean(vo1*s950)^2)
+  let sb2 = sqrt(mean(vo2*c850)^2 + mean(vo2*s850)^2) + sqrt(mean(vo2*c950)^2 + mean(vo2*s950)^2)
+  let m1 = 100*2*sb1/avo1
+  let m2 = 100*2*sb2/avo2
+  set m1_$run = "$&m1"
+  set m2_$run = "$&m2"
   set gm1_$run = "$&gm1"
   set gm2_$run = "$&gm2"
   set a1_$run = "$&a1"
@@ -88,6 +103,9 @@ echo "gm1_gain_db = $&gm1_gain_db"
 echo "gm2_gain_db = $&gm2_gain_db"
 echo "gm1_supply_pct = $&gm1_supply_pct"
 echo "gm2_supply_pct = $&gm2_supply_pct"
+* Sidebands at 850 and 950 MHz over the carrier give the gain modulation by the 50 MHz tone.
+echo "gm1_tone_pct = $m1_2"
+echo "gm2_tone_pct = $m2_2"
 echo "gm1_mw = $p1_0"
 echo "gm2_mw = $p2_0"
 echo "bias_mw = $pb_0"
