@@ -14,7 +14,7 @@ Xtr1 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6
 Xtr2 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtr3 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xtr4 tail_r tbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u  ; bulk at vdd lifts the source for drain headroom
+Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u  ; short L for bandwidth, bulk at vdd lifts the source for drain headroom
 Xr2 out_p inr_n tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 
 * NOTCH PAIR
@@ -26,8 +26,7 @@ Xn1 out_p inn_p tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p p
 Xn2 out_n inn_n tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 
 * LOADS
-* The loads are wide so that the output common mode sits below the input sources by a saturation voltage.
-Xl1 out_p gate vss vss sg13_lv_nmos w=120u l=0.5u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u
+Xl1 out_p gate vss vss sg13_lv_nmos w=120u l=0.5u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u  ; wide for a low gate voltage, long for output resistance
 Xl2 out_n gate vss vss sg13_lv_nmos w=120u l=0.5u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u
 
 * DIFFERENTIAL LOAD
@@ -36,7 +35,7 @@ Xrd out_p out_n vss rppd w=1u l=5u b=0          ; sets the gain
 * COMMON-MODE SENSE
 * The pull-up lifts the load gates above the output common mode, so the outputs sit
 * low enough to leave the 0 V input pairs in saturation.
-Xs1 out_p sense vss rppd w=0.5u l=4u b=0
+Xs1 out_p sense vss rppd w=0.5u l=4u b=0       ; about 2 kohm, light against the gain resistor
 Xs2 out_n sense vss rppd w=0.5u l=4u b=0
-Xup vdd sense vss rppd w=0.5u l=10u b=0
+Xup vdd sense vss rppd w=0.5u l=10u b=0       ; about 5 kohm, lifts the gates about 0.15 V
 .ends dda_core

@@ -1,8 +1,8 @@
 .subckt gm1 vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density, so it stays in
-* saturation with about 0.15 V across it, where the inverters leave little room at slow_cold.
+* The header runs at a quarter of the vbp current density so that it saturates at about 0.15 V.
+* The inverters leave it 0.2 V at typical but less than 0.1 V at slow_cold.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -61,8 +61,8 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 .subckt gm2 vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density, so it stays in
-* saturation with about 0.15 V across it, where the inverters leave little room at slow_cold.
+* The header runs at a quarter of the vbp current density so that it saturates at about 0.15 V.
+* The inverters leave it 0.2 V at typical but less than 0.1 V at slow_cold.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
