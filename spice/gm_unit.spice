@@ -10,5 +10,5 @@ Xmp out in vdd_h vdd_h sg13_lv_pmos w=72u l=0.35u ng=36 as=14.28p ad=13.68p ps=9
 .ends gm_unit_core
 
 .subckt gm_unit_feedback out in vss
-Xrf out in vss rppd w=0.5u l=19u b=0    ; about 10 kohm, far above the 250 ohm load
+Xrf out in vss rppd w=0.5u l=57u b=0    ; about 30 kohm, so the Miller input resistance stays well above 50 ohm
 .ends gm_unit_feedback
