@@ -7,7 +7,7 @@ Xbias vdd vss vbp vbn vlo bias
 * BANDPASS
 Xtank_a vss vlo rf_p rf_n lo900_0 lo900_1 lo900_2 lo900_3 bp_tank
 Xgm1 vdd vss vbp rf_p rf_n band_p band_n gm1
-Xtank_b vss vlo band_p band_n lo900_0 lo900_1 lo900_2 lo900_3 bp_tank
+Xtank_b vss vlo band_p band_n lo900_0 lo900_1 lo900_2 lo900_3 bp_tank cpath_w=65u cpath_l=65u
 
 * NOTCH AND REFERENCE BRANCHES
 Xgm2n vdd vss vbp band_p band_n nin_p nin_n gm2

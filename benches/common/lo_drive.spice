@@ -10,11 +10,10 @@ Xd2 lo2 p2 vdd_lo vss lo_stage
 Xd3 lo3 p3 vdd_lo vss lo_stage
 .ends lo_drive
 
-* buffer into four inverters in parallel
+* four inverters in parallel, about 1 pF per phase
 .subckt lo_stage out in vdd_lo vss
-Xpre mid in vdd_lo vss sg13g2_buf_16
-Xo1 out mid vdd_lo vss sg13g2_inv_16
-Xo2 out mid vdd_lo vss sg13g2_inv_16
-Xo3 out mid vdd_lo vss sg13g2_inv_16
-Xo4 out mid vdd_lo vss sg13g2_inv_16
+Xo1 out in vdd_lo vss sg13g2_inv_16
+Xo2 out in vdd_lo vss sg13g2_inv_16
+Xo3 out in vdd_lo vss sg13g2_inv_16
+Xo4 out in vdd_lo vss sg13g2_inv_16
 .ends lo_stage
