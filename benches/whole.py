@@ -38,7 +38,9 @@ def environment():
 
 def chip_lines():
     """The IP, its drivers and the LNA load, as deck lines that follow the header and the cells."""
+    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return [
+        f".include {cells}",
         f".include {ROOT}/spice/transconductors.spice",
         f".include {ROOT}/spice/mounch.spice",
         f".include {ROOT}/benches/common/chip_drive.spice",
