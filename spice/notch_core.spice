@@ -44,6 +44,8 @@ Xcn2 mn2 vss cap_cmim w=162u l=162u
 Xcn3 mn3 vss cap_cmim w=162u l=162u
 
 * TRIM LOADS
+* The base leg is 32 units against 31 for the bits. The tank's switch capacitance and the driver
+* add about 2.6 mS at nout that no code moves, so this puts the first step of k near 1.8%.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 
@@ -70,121 +72,101 @@ Xrin2 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.6
 Xron2 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xrtp rout_p vss vdd vss vss vss vss vdd trim_load
 Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
-* 30 more units on each side scale the reference down by the tank's centre loss, so k is
+* 22 more units on each side scale the reference down by the tank's centre loss, so k is
 * near 1 at code 16. Code up adds conductance, so k falls as the code rises.
-Xrap rap vdd vss vss sg13_lv_nmos w=30u l=0.13u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
-Xrrp0 rout_p rap vss rppd w=0.5u l=22u
-Xrrp1 rout_p rap vss rppd w=0.5u l=22u
-Xrrp2 rout_p rap vss rppd w=0.5u l=22u
-Xrrp3 rout_p rap vss rppd w=0.5u l=22u
-Xrrp4 rout_p rap vss rppd w=0.5u l=22u
-Xrrp5 rout_p rap vss rppd w=0.5u l=22u
-Xrrp6 rout_p rap vss rppd w=0.5u l=22u
-Xrrp7 rout_p rap vss rppd w=0.5u l=22u
-Xrrp8 rout_p rap vss rppd w=0.5u l=22u
-Xrrp9 rout_p rap vss rppd w=0.5u l=22u
-Xrrp10 rout_p rap vss rppd w=0.5u l=22u
-Xrrp11 rout_p rap vss rppd w=0.5u l=22u
-Xrrp12 rout_p rap vss rppd w=0.5u l=22u
-Xrrp13 rout_p rap vss rppd w=0.5u l=22u
-Xrrp14 rout_p rap vss rppd w=0.5u l=22u
-Xrrp15 rout_p rap vss rppd w=0.5u l=22u
-Xrrp16 rout_p rap vss rppd w=0.5u l=22u
-Xrrp17 rout_p rap vss rppd w=0.5u l=22u
-Xrrp18 rout_p rap vss rppd w=0.5u l=22u
-Xrrp19 rout_p rap vss rppd w=0.5u l=22u
-Xrrp20 rout_p rap vss rppd w=0.5u l=22u
-Xrrp21 rout_p rap vss rppd w=0.5u l=22u
-Xrrp22 rout_p rap vss rppd w=0.5u l=22u
-Xrrp23 rout_p rap vss rppd w=0.5u l=22u
-Xrrp24 rout_p rap vss rppd w=0.5u l=22u
-Xrrp25 rout_p rap vss rppd w=0.5u l=22u
-Xrrp26 rout_p rap vss rppd w=0.5u l=22u
-Xrrp27 rout_p rap vss rppd w=0.5u l=22u
-Xrrp28 rout_p rap vss rppd w=0.5u l=22u
-Xrrp29 rout_p rap vss rppd w=0.5u l=22u
-Xran ran vdd vss vss sg13_lv_nmos w=30u l=0.13u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
-Xrrn0 rout_n ran vss rppd w=0.5u l=22u
-Xrrn1 rout_n ran vss rppd w=0.5u l=22u
-Xrrn2 rout_n ran vss rppd w=0.5u l=22u
-Xrrn3 rout_n ran vss rppd w=0.5u l=22u
-Xrrn4 rout_n ran vss rppd w=0.5u l=22u
-Xrrn5 rout_n ran vss rppd w=0.5u l=22u
-Xrrn6 rout_n ran vss rppd w=0.5u l=22u
-Xrrn7 rout_n ran vss rppd w=0.5u l=22u
-Xrrn8 rout_n ran vss rppd w=0.5u l=22u
-Xrrn9 rout_n ran vss rppd w=0.5u l=22u
-Xrrn10 rout_n ran vss rppd w=0.5u l=22u
-Xrrn11 rout_n ran vss rppd w=0.5u l=22u
-Xrrn12 rout_n ran vss rppd w=0.5u l=22u
-Xrrn13 rout_n ran vss rppd w=0.5u l=22u
-Xrrn14 rout_n ran vss rppd w=0.5u l=22u
-Xrrn15 rout_n ran vss rppd w=0.5u l=22u
-Xrrn16 rout_n ran vss rppd w=0.5u l=22u
-Xrrn17 rout_n ran vss rppd w=0.5u l=22u
-Xrrn18 rout_n ran vss rppd w=0.5u l=22u
-Xrrn19 rout_n ran vss rppd w=0.5u l=22u
-Xrrn20 rout_n ran vss rppd w=0.5u l=22u
-Xrrn21 rout_n ran vss rppd w=0.5u l=22u
-Xrrn22 rout_n ran vss rppd w=0.5u l=22u
-Xrrn23 rout_n ran vss rppd w=0.5u l=22u
-Xrrn24 rout_n ran vss rppd w=0.5u l=22u
-Xrrn25 rout_n ran vss rppd w=0.5u l=22u
-Xrrn26 rout_n ran vss rppd w=0.5u l=22u
-Xrrn27 rout_n ran vss rppd w=0.5u l=22u
-Xrrn28 rout_n ran vss rppd w=0.5u l=22u
-Xrrn29 rout_n ran vss rppd w=0.5u l=22u
+Xrap rap vdd vss vss sg13_lv_nmos w=22u l=0.13u ng=22 as=4.48p ad=4.18p ps=32.96u pd=30.36u
+Xrrp0 rout_p rap vss rppd w=0.5u l=16u
+Xrrp1 rout_p rap vss rppd w=0.5u l=16u
+Xrrp2 rout_p rap vss rppd w=0.5u l=16u
+Xrrp3 rout_p rap vss rppd w=0.5u l=16u
+Xrrp4 rout_p rap vss rppd w=0.5u l=16u
+Xrrp5 rout_p rap vss rppd w=0.5u l=16u
+Xrrp6 rout_p rap vss rppd w=0.5u l=16u
+Xrrp7 rout_p rap vss rppd w=0.5u l=16u
+Xrrp8 rout_p rap vss rppd w=0.5u l=16u
+Xrrp9 rout_p rap vss rppd w=0.5u l=16u
+Xrrp10 rout_p rap vss rppd w=0.5u l=16u
+Xrrp11 rout_p rap vss rppd w=0.5u l=16u
+Xrrp12 rout_p rap vss rppd w=0.5u l=16u
+Xrrp13 rout_p rap vss rppd w=0.5u l=16u
+Xrrp14 rout_p rap vss rppd w=0.5u l=16u
+Xrrp15 rout_p rap vss rppd w=0.5u l=16u
+Xrrp16 rout_p rap vss rppd w=0.5u l=16u
+Xrrp17 rout_p rap vss rppd w=0.5u l=16u
+Xrrp18 rout_p rap vss rppd w=0.5u l=16u
+Xrrp19 rout_p rap vss rppd w=0.5u l=16u
+Xrrp20 rout_p rap vss rppd w=0.5u l=16u
+Xrrp21 rout_p rap vss rppd w=0.5u l=16u
+Xran ran vdd vss vss sg13_lv_nmos w=22u l=0.13u ng=22 as=4.48p ad=4.18p ps=32.96u pd=30.36u
+Xrrn0 rout_n ran vss rppd w=0.5u l=16u
+Xrrn1 rout_n ran vss rppd w=0.5u l=16u
+Xrrn2 rout_n ran vss rppd w=0.5u l=16u
+Xrrn3 rout_n ran vss rppd w=0.5u l=16u
+Xrrn4 rout_n ran vss rppd w=0.5u l=16u
+Xrrn5 rout_n ran vss rppd w=0.5u l=16u
+Xrrn6 rout_n ran vss rppd w=0.5u l=16u
+Xrrn7 rout_n ran vss rppd w=0.5u l=16u
+Xrrn8 rout_n ran vss rppd w=0.5u l=16u
+Xrrn9 rout_n ran vss rppd w=0.5u l=16u
+Xrrn10 rout_n ran vss rppd w=0.5u l=16u
+Xrrn11 rout_n ran vss rppd w=0.5u l=16u
+Xrrn12 rout_n ran vss rppd w=0.5u l=16u
+Xrrn13 rout_n ran vss rppd w=0.5u l=16u
+Xrrn14 rout_n ran vss rppd w=0.5u l=16u
+Xrrn15 rout_n ran vss rppd w=0.5u l=16u
+Xrrn16 rout_n ran vss rppd w=0.5u l=16u
+Xrrn17 rout_n ran vss rppd w=0.5u l=16u
+Xrrn18 rout_n ran vss rppd w=0.5u l=16u
+Xrrn19 rout_n ran vss rppd w=0.5u l=16u
+Xrrn20 rout_n ran vss rppd w=0.5u l=16u
+Xrrn21 rout_n ran vss rppd w=0.5u l=16u
 .ends notch_core
 
-* Binary legs of unit resistors over triode NMOS, beside a base leg of 48 units
+* Binary legs of unit resistors over triode NMOS, beside a base leg of 32 units
 .subckt trim_load out vss on b0 b1 b2 b3 b4
-Xmb sb on vss vss sg13_lv_nmos w=48u l=0.13u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
-Xrb0 out sb vss rppd w=2u l=22u ; four units wide
-Xrb1 out sb vss rppd w=2u l=22u
-Xrb2 out sb vss rppd w=2u l=22u
-Xrb3 out sb vss rppd w=2u l=22u
-Xrb4 out sb vss rppd w=2u l=22u
-Xrb5 out sb vss rppd w=2u l=22u
-Xrb6 out sb vss rppd w=2u l=22u
-Xrb7 out sb vss rppd w=2u l=22u
-Xrb8 out sb vss rppd w=2u l=22u
-Xrb9 out sb vss rppd w=2u l=22u
-Xrb10 out sb vss rppd w=2u l=22u
-Xrb11 out sb vss rppd w=2u l=22u
+Xmb sb on vss vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+Xrb0 out sb vss rppd w=2u l=16u ; four units wide
+Xrb1 out sb vss rppd w=2u l=16u
+Xrb2 out sb vss rppd w=2u l=16u
+Xrb3 out sb vss rppd w=2u l=16u
+Xrb4 out sb vss rppd w=2u l=16u
+Xrb5 out sb vss rppd w=2u l=16u
+Xrb6 out sb vss rppd w=2u l=16u
+Xrb7 out sb vss rppd w=2u l=16u
 Xm0 s0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 kohm, under a fifteenth of the unit
-Xr0_0 out s0 vss rppd w=0.5u l=22u ; unit, 11.4 kohm
+Xr0_0 out s0 vss rppd w=0.5u l=16u ; unit, 8.4 kohm
 Xm1 s1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-Xr1_0 out s1 vss rppd w=0.5u l=22u
-Xr1_1 out s1 vss rppd w=0.5u l=22u
+Xr1_0 out s1 vss rppd w=0.5u l=16u
+Xr1_1 out s1 vss rppd w=0.5u l=16u
 Xm2 s2 b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-Xr2_0 out s2 vss rppd w=0.5u l=22u
-Xr2_1 out s2 vss rppd w=0.5u l=22u
-Xr2_2 out s2 vss rppd w=0.5u l=22u
-Xr2_3 out s2 vss rppd w=0.5u l=22u
+Xr2_0 out s2 vss rppd w=0.5u l=16u
+Xr2_1 out s2 vss rppd w=0.5u l=16u
+Xr2_2 out s2 vss rppd w=0.5u l=16u
+Xr2_3 out s2 vss rppd w=0.5u l=16u
 Xm3 s3 b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-Xr3_0 out s3 vss rppd w=0.5u l=22u
-Xr3_1 out s3 vss rppd w=0.5u l=22u
-Xr3_2 out s3 vss rppd w=0.5u l=22u
-Xr3_3 out s3 vss rppd w=0.5u l=22u
-Xr3_4 out s3 vss rppd w=0.5u l=22u
-Xr3_5 out s3 vss rppd w=0.5u l=22u
-Xr3_6 out s3 vss rppd w=0.5u l=22u
-Xr3_7 out s3 vss rppd w=0.5u l=22u
+Xr3_0 out s3 vss rppd w=0.5u l=16u
+Xr3_1 out s3 vss rppd w=0.5u l=16u
+Xr3_2 out s3 vss rppd w=0.5u l=16u
+Xr3_3 out s3 vss rppd w=0.5u l=16u
+Xr3_4 out s3 vss rppd w=0.5u l=16u
+Xr3_5 out s3 vss rppd w=0.5u l=16u
+Xr3_6 out s3 vss rppd w=0.5u l=16u
+Xr3_7 out s3 vss rppd w=0.5u l=16u
 Xm4 s4 b4 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-Xr4_0 out s4 vss rppd w=0.5u l=22u
-Xr4_1 out s4 vss rppd w=0.5u l=22u
-Xr4_2 out s4 vss rppd w=0.5u l=22u
-Xr4_3 out s4 vss rppd w=0.5u l=22u
-Xr4_4 out s4 vss rppd w=0.5u l=22u
-Xr4_5 out s4 vss rppd w=0.5u l=22u
-Xr4_6 out s4 vss rppd w=0.5u l=22u
-Xr4_7 out s4 vss rppd w=0.5u l=22u
-Xr4_8 out s4 vss rppd w=0.5u l=22u
-Xr4_9 out s4 vss rppd w=0.5u l=22u
-Xr4_10 out s4 vss rppd w=0.5u l=22u
-Xr4_11 out s4 vss rppd w=0.5u l=22u
-Xr4_12 out s4 vss rppd w=0.5u l=22u
-Xr4_13 out s4 vss rppd w=0.5u l=22u
-Xr4_14 out s4 vss rppd w=0.5u l=22u
-Xr4_15 out s4 vss rppd w=0.5u l=22u
+Xr4_0 out s4 vss rppd w=0.5u l=16u
+Xr4_1 out s4 vss rppd w=0.5u l=16u
+Xr4_2 out s4 vss rppd w=0.5u l=16u
+Xr4_3 out s4 vss rppd w=0.5u l=16u
+Xr4_4 out s4 vss rppd w=0.5u l=16u
+Xr4_5 out s4 vss rppd w=0.5u l=16u
+Xr4_6 out s4 vss rppd w=0.5u l=16u
+Xr4_7 out s4 vss rppd w=0.5u l=16u
+Xr4_8 out s4 vss rppd w=0.5u l=16u
+Xr4_9 out s4 vss rppd w=0.5u l=16u
+Xr4_10 out s4 vss rppd w=0.5u l=16u
+Xr4_11 out s4 vss rppd w=0.5u l=16u
+Xr4_12 out s4 vss rppd w=0.5u l=16u
+Xr4_13 out s4 vss rppd w=0.5u l=16u
+Xr4_14 out s4 vss rppd w=0.5u l=16u
+Xr4_15 out s4 vss rppd w=0.5u l=16u
 .ends trim_load
