@@ -20,7 +20,7 @@ Gn 0 in_n 0 ip2 40m
 Rop in_p 0 250
 Ron in_n 0 250
 
-Xdut 0 vlo in_p in_n lo0 lo1 lo2 lo3 bp_tank cpath_w=65u cpath_l=65u
+Xdut 0 vlo in_p in_n lo0 lo1 lo2 lo3 bp_tank cpath_w=65u cpath_l=65u fingers=4
 
 .control
 set wr_singlescale

@@ -133,7 +133,7 @@ Xrb4 out sb vss rppd w=2u l=16u
 Xrb5 out sb vss rppd w=2u l=16u
 Xrb6 out sb vss rppd w=2u l=16u
 Xrb7 out sb vss rppd w=2u l=16u
-Xm0 s0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 kohm, under a fifteenth of the unit
+Xm0 s0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 kohm, a twelfth of the unit resistor
 Xr0_0 out s0 vss rppd w=0.5u l=16u ; unit, 8.4 kohm
 Xm1 s1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 Xr1_0 out s1 vss rppd w=0.5u l=16u
