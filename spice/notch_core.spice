@@ -33,18 +33,18 @@ Xin3 nin_n g1 mn3 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12
 Xon3 mn3 g1 nout_n vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * PATH CAPACITORS
-* 162 um square (39 pF) keeps |H(900)| 15 dB under the centre at fast_hot, where cmim is 10% low
-Xcp0 mp0 vss cap_cmim w=162u l=162u
-Xcp1 mp1 vss cap_cmim w=162u l=162u
-Xcp2 mp2 vss cap_cmim w=162u l=162u
-Xcp3 mp3 vss cap_cmim w=162u l=162u
-Xcn0 mn0 vss cap_cmim w=162u l=162u
-Xcn1 mn1 vss cap_cmim w=162u l=162u
-Xcn2 mn2 vss cap_cmim w=162u l=162u
-Xcn3 mn3 vss cap_cmim w=162u l=162u
+* 170 um square (43 pF) keeps |H(900)| 15 dB under the centre at code 31 and fast_hot
+Xcp0 mp0 vss cap_cmim w=170u l=170u
+Xcp1 mp1 vss cap_cmim w=170u l=170u
+Xcp2 mp2 vss cap_cmim w=170u l=170u
+Xcp3 mp3 vss cap_cmim w=170u l=170u
+Xcn0 mn0 vss cap_cmim w=170u l=170u
+Xcn1 mn1 vss cap_cmim w=170u l=170u
+Xcn2 mn2 vss cap_cmim w=170u l=170u
+Xcn3 mn3 vss cap_cmim w=170u l=170u
 
 * TRIM LOADS
-* The base leg is 32 units against 31 for the bits. The tank's switch capacitance and the driver
+* The base leg is 33 units against 31 for the bits. The tank's switch capacitance and the driver
 * add about 2.6 mS at nout that no code moves, so this puts the first step of k near 1.8%.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
@@ -72,9 +72,9 @@ Xrin2 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.6
 Xron2 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xrtp rout_p vss vdd vss vss vss vss vdd trim_load
 Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
-* 22 more units on each side scale the reference down by the tank's centre loss, so k is
+* 23 more units on each side scale the reference down by the tank's centre loss, so k is
 * near 1 at code 16. Code up adds conductance, so k falls as the code rises.
-Xrap rap vdd vss vss sg13_lv_nmos w=22u l=0.13u ng=22 as=4.48p ad=4.18p ps=32.96u pd=30.36u
+Xrap rap vdd vss vss sg13_lv_nmos w=23u l=0.13u ng=23 as=4.52p ad=4.52p ps=33.04u pd=33.04u
 Xrrp0 rout_p rap vss rppd w=0.5u l=16u
 Xrrp1 rout_p rap vss rppd w=0.5u l=16u
 Xrrp2 rout_p rap vss rppd w=0.5u l=16u
@@ -97,7 +97,8 @@ Xrrp18 rout_p rap vss rppd w=0.5u l=16u
 Xrrp19 rout_p rap vss rppd w=0.5u l=16u
 Xrrp20 rout_p rap vss rppd w=0.5u l=16u
 Xrrp21 rout_p rap vss rppd w=0.5u l=16u
-Xran ran vdd vss vss sg13_lv_nmos w=22u l=0.13u ng=22 as=4.48p ad=4.18p ps=32.96u pd=30.36u
+Xrrp22 rout_p rap vss rppd w=0.5u l=16u
+Xran ran vdd vss vss sg13_lv_nmos w=23u l=0.13u ng=23 as=4.52p ad=4.52p ps=33.04u pd=33.04u
 Xrrn0 rout_n ran vss rppd w=0.5u l=16u
 Xrrn1 rout_n ran vss rppd w=0.5u l=16u
 Xrrn2 rout_n ran vss rppd w=0.5u l=16u
@@ -120,11 +121,12 @@ Xrrn18 rout_n ran vss rppd w=0.5u l=16u
 Xrrn19 rout_n ran vss rppd w=0.5u l=16u
 Xrrn20 rout_n ran vss rppd w=0.5u l=16u
 Xrrn21 rout_n ran vss rppd w=0.5u l=16u
+Xrrn22 rout_n ran vss rppd w=0.5u l=16u
 .ends notch_core
 
-* Binary legs of unit resistors over triode NMOS, beside a base leg of 32 units
+* Binary legs of unit resistors over triode NMOS, beside a base leg of 33 units
 .subckt trim_load out vss on b0 b1 b2 b3 b4
-Xmb sb on vss vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+Xmb sb on vss vss sg13_lv_nmos w=33u l=0.13u ng=33 as=6.42p ad=6.42p ps=46.84u pd=46.84u
 Xrb0 out sb vss rppd w=2u l=16u ; four units wide
 Xrb1 out sb vss rppd w=2u l=16u
 Xrb2 out sb vss rppd w=2u l=16u
@@ -133,6 +135,7 @@ Xrb4 out sb vss rppd w=2u l=16u
 Xrb5 out sb vss rppd w=2u l=16u
 Xrb6 out sb vss rppd w=2u l=16u
 Xrb7 out sb vss rppd w=2u l=16u
+Xrb8 out sb vss rppd w=0.5u l=16u
 Xm0 s0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 kohm, a twelfth of the unit resistor
 Xr0_0 out s0 vss rppd w=0.5u l=16u ; unit, 8.4 kohm
 Xm1 s1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
