@@ -1,0 +1,52 @@
+Comparator offset from a slow differential ramp, one decision per strobe
+
+.param tclk=17.7778n edge=80p span=30m steps=120
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* INPUTS
+* Common mode near the held voltages; the difference ramps from -span/2 to
+* +span/2 over the run, so each strobe sees a new value.
+Vcm cm 0 {0.3*vdd}
+Vramp diff 0 pwl(0 {-span/2} {steps*tclk} {span/2})
+Ea in_a_src cm diff 0 0.5
+Eb in_b_src cm diff 0 -0.5
+Ra in_a_src in_a 5k
+Rb in_b_src in_b 5k
+Ca in_a 0 1p
+Cb in_b 0 1p
+
+* CONTROLS
+Vst st_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+Vsw sw_src 0 {swap*vdd}
+Xbs strobe st_src vdd 0 sg13g2_buf_1
+Xbw swap_in sw_src vdd 0 sg13g2_buf_1
+
+Xcmp vdd 0 in_a in_b strobe swap_in cmp comparator
+
+.param swap=0
+.control
+set num_threads=1
+save v(cmp) v(diff) v(vdd)
+tran 50p 2134n 0 50p
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+meas tran t_low when v(cmp)=$&half rise=1
+meas tran v_low find v(diff) at=t_low
+set half_level = $&half
+set flip_low = $&v_low
+alterparam swap=1
+reset
+tran 50p 2134n 0 50p
+meas tran t_high when v(cmp)=$half_level fall=1
+meas tran v_high find v(diff) at=t_high
+
+* The first run flips where diff equals minus the offset, the swapped run
+* where it equals plus the offset; half their difference is the offset.
+let offset = (v_high - $flip_low)/2*1e3
+let mean_flip = (v_high + $flip_low)/2*1e3
+echo "offset_mv = $&offset"
+echo "swapped_mean_mv = $&mean_flip"
+.endc
+.end
