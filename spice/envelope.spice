@@ -52,11 +52,22 @@ Xt3b t3 vbn_l vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u p
 Xr3p vdd d3p vss rppd w=1u l=16u b=0                         ; 0.4 V drop at 100 uA for 0.3 V swing per side
 Xr3n vdd d3n vss rppd w=1u l=16u b=0
 
+* RECTIFIER COUPLING
+* The followers are ac-coupled and biased at the stage 3 common mode, so the
+* amplified offset of the preamp does not unbalance the two half-waves.
+Xs3p d3p cm3 vss rppd w=0.5u l=72u b=0                       ; 40 kohm, light differential load
+Xs3n d3n cm3 vss rppd w=0.5u l=72u b=0
+Xccm3 cm3 vss cap_cmim w=10u l=10u
+Xcf_p d3p fgp cap_cmim w=10u l=10u                           ; 150 fF, 50 times the follower gate
+Xcf_n d3n fgn cap_cmim w=10u l=10u
+Xbf_p fgp cm3 vss rppd w=0.5u l=72u b=0                      ; 40 kohm, high-pass near 30 MHz
+Xbf_n fgn cm3 vss rppd w=0.5u l=72u b=0
+
 * RECTIFIER
 * Followers into one node with a small sink, so the node tracks the larger
 * of the two outputs: a full-wave peak detector.
-Xfp vdd d3p rect vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; near threshold at 25 uA, light load on stage 3
-Xfn vdd d3n rect vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xfp vdd fgp rect vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; near threshold at 25 uA, light load on stage 3
+Xfn vdd fgn rect vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xfs rect vbn_l vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; quarter of the vbn device, 25 uA
 Xcr rect vss cap_cmim w=20u l=20u                            ; droop 40 mV/ns at 25 uA
 
