@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 * INPUTS
 * Common mode near the held voltages; the difference ramps from -span/2 to
 * +span/2 over the run, so each strobe sees a new value.
-Vcm cm 0 {0.3*vdd}
+Vcm cm 0 {0.33*vdd}
 Vramp diff 0 pwl(0 {-span/2} {steps*tclk} {span/2})
 Ea in_a_src cm diff 0 0.5
 Eb in_b_src cm diff 0 -0.5
@@ -32,14 +32,14 @@ save v(cmp) v(diff) v(vdd)
 tran 50p 2134n 0 50p
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-meas tran t_low when v(cmp)=$&half rise=1
+meas tran t_low when v(cmp)=$&half rise=1 td=30n
 meas tran v_low find v(diff) at=t_low
 set half_level = $&half
 set flip_low = $&v_low
 alterparam swap=1
 reset
 tran 50p 2134n 0 50p
-meas tran t_high when v(cmp)=$half_level fall=1
+meas tran t_high when v(cmp)=$half_level fall=1 td=30n
 meas tran v_high find v(diff) at=t_high
 
 * The first run flips where diff equals minus the offset, the swapped run

@@ -18,13 +18,13 @@ Xa2p in_a swap_b x2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=
 
 * STRONGARM
 * PMOS inputs, because the held voltages sit between 0.3 and 0.6 V.
-Xtail tail strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  ; small drop, so the pair keeps its overdrive at 1.08 V
-Xin1 n1 x1 tail vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u       ; 8 um2 with the overlap capacitance of 8 um
-Xin2 n2 x2 tail vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u
-Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; latch, 1.2 um2 against its share of the offset
-Xlp2 o2 o1 n2 vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; latch, half the PMOS width for equal strength
-Xln2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; weak tail, so the pair runs at low overdrive
+Xin1 n1 x1 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u      ; 32 um2 for an offset sigma near 2 mV at fast_hot
+Xin2 n2 x2 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u
+Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; latch, 2 um2 against its share of the offset
+Xlp2 o2 o1 n2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; latch, half the PMOS width for equal strength
+Xln2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrs1 o1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; resets in well under half a cycle
 Xrs2 o2 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrs3 n1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
