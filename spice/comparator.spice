@@ -17,9 +17,9 @@ Xa2n in_a swap x2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 Xa2p in_a swap_b x2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * STRONGARM
-* PMOS inputs, because the held voltages sit between 0.3 and 0.6 V.
+* PMOS inputs, because the held voltages sit between 0.25 and 0.6 V.
 Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; weak tail, so the pair runs at low overdrive
-Xin1 n1 x1 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u      ; 32 um2 for an offset sigma near 2 mV at fast_hot
+Xin1 n1 x1 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u      ; 32 um2 against threshold mismatch
 Xin2 n2 x2 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u
 Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; latch, 2 um2 against its share of the offset
 Xlp2 o2 o1 n2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
