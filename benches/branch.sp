@@ -1,5 +1,6 @@
 Notch branch against reference branch at 850 MHz over trim codes
 
+.include ../spice/transconductors.spice
 .include common/lo_drive.spice
 
 .param code=16
@@ -7,10 +8,10 @@ Notch branch against reference branch at 850 MHz over trim codes
 .param t2={floor(code/4)-2*floor(code/8)} t3={floor(code/8)-2*floor(code/16)}
 .param t4={floor(code/16)-2*floor(code/32)}
 
-* SUPPLIES
+* SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vlodd vdd vdd_lo 0
-Vlo vlo 0 {0.2*vdd}
+Xbias vdd 0 vbp vbn vlo bias
 
 * TRIM BITS
 Vt0 trim0 0 {t0*vdd}
@@ -22,28 +23,23 @@ Vt4 trim4 0 {t4*vdd}
 * LO PHASES AT 850 MHZ
 Xlo vdd_lo 0 lo0 lo1 lo2 lo3 lo_drive period=1.17647059n
 
-* TRANSCONDUCTOR STAND-INS
-* Until gm2 lands, each branch is driven by a Norton stand-in: 1.5 kohm output resistance
-* and a 10 pF coupling cap, both branches fed from the same source. The 900 MHz tone is
-* 20 dB under the 850 MHz one.
-Vsp sp 0 sin(0 0.6 850e6)
-Vsp9 sp sp9 sin(0 -0.06 900e6)
-Vsn sn 0 sin(0 -0.6 850e6)
-Vsn9 sn sn9 sin(0 0.06 900e6)
-Rnp sp9 dnp 1.5k
-Rnn sn9 dnn 1.5k
-Rrp sp9 drp 1.5k
-Rrn sn9 drn 1.5k
-Cnp dnp nin_p 10p
-Cnn dnn nin_n 10p
-Crp drp rin_p 10p
-Crn drn rin_n 10p
+* BANDPASS NODE
+* Both transconductors take the same source through about tank B's 250 ohm per side. The
+* 900 MHz tone is 20 dB under the 850 MHz one.
+Vsp sp 0 sin(0 0.1 850e6)
+Vsp9 sp9 sp sin(0 0.01 900e6)
+Vsn sn 0 sin(0 -0.1 850e6)
+Vsn9 sn9 sn sin(0 -0.01 900e6)
+Rbp sp9 band_p 250
+Rbn sn9 band_n 250
+Xgm2n vdd 0 vbp band_p band_n nin_p nin_n gm2
+Xgm2r vdd 0 vbp band_p band_n rin_p rin_n gm2
 
-* AMPLIFIER INPUT ESTIMATE
-Cinp nout_p 0 50f
-Cinn nout_n 0 50f
-Cirp rout_p 0 50f
-Cirn rout_n 0 50f
+* AMPLIFIER AND LNA LOAD
+Xdda vdd 0 vbp rout_p rout_n nout_p nout_n out_p out_n dda
+XCp out_p 0 cap_cmim w=12.85u l=12.85u
+XCn out_n 0 cap_cmim w=12.85u l=12.85u
+XRl out_p out_n 0 rppd w=1u l=19.2u b=0
 
 Xdut vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4
 + nin_p nin_n nout_p nout_n rin_p rin_n rout_p rout_n notch_core
