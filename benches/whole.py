@@ -17,10 +17,16 @@ PILOT_EMF = 0.283          # -10 dBm available into 100 ohm differential, as a p
 TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
 ESTIMATE_CODES = (12, 20)
 ESTIMATE_STOP = 100e-9     # settle, then a 40 ns window (34 cycles of 850 MHz)
+BRANCH_DRIVE = 0.1         # 850 MHz per side at the bandpass node, near the pilot's level there
 ESTIMATE_WINDOW = 40e-9
-PRESET_OFFSET = {"typical": 3, "slow_cold": -3, "fast_hot": 3}
-WHOLE_STOP = 1.15e-6
+# The preset lies three steps off the estimate, below it at typical and fast_hot and above it at
+# slow_cold, and the logic must move one step towards it. From below the first trial (c + 1) wins
+# after 33 clock cycles; from above it loses and c - 1 wins after 49.
+PRESET_OFFSET = {"typical": -3, "slow_cold": 3, "fast_hot": -3}
+RESET_RELEASE = 40e-9
+DECISION_CYCLES = {-3: 33, 3: 49}
 TONE_SETTLE = 60e-9
+MARGIN = 40e-9
 STEP = 10e-12
 CLOCK_PERIOD = 1 / 56.25e6
 
@@ -70,12 +76,25 @@ def run(name, lines, folder):
 # TRIM ESTIMATE
 
 def estimate(env, folder):
-    """Complex 850 MHz residue at two codes of one run, and the code where the line through them is smallest."""
-    lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
+    """Complex 850 MHz residue at the amplifier output for two codes of one short branch run, and the code
+    where the straight line through them comes closest to zero. Only the branches, the amplifier and its
+    load are simulated, since the null does not depend on the bandpass ahead of them."""
+    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {cells}",
+             f".include {ROOT}/spice/transconductors.spice", f".include {ROOT}/benches/common/chip_drive.spice",
+             "Vdd vdd 0 {vdd}", "Vdrive vdd vdd_drive 0",
+             "Xlo850 vdd_drive 0 lo0 lo1 lo2 lo3 lo_drive period={1/850e6}",
+             "Xbias vdd 0 vbp vbn vlo bias",
+             f"Vsp emf_p 0 sin(0 {BRANCH_DRIVE} 850e6)", f"Vsn emf_n 0 sin(0 {-BRANCH_DRIVE} 850e6)",
+             "Rbp emf_p band_p 250", "Rbn emf_n band_n 250",
+             "Xgm2n vdd 0 vbp band_p band_n nin_p nin_n gm2",
+             "Xgm2r vdd 0 vbp band_p band_n rin_p rin_n gm2",
+             "Xnotch vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4 nin_p nin_n notch_p notch_n "
+             "rin_p rin_n ref_p ref_n notch_core",
+             "Xdda vdd 0 vbp ref_p ref_n notch_p notch_n out_p out_n dda",
+             "XCp out_p 0 cap_cmim w=12.85u l=12.85u", "XCn out_n 0 cap_cmim w=12.85u l=12.85u",
+             "XRl out_p out_n 0 rppd w=1u l=19.2u b=0",
              f".param trimcode={ESTIMATE_CODES[0]}",
-             f"Vrf_p emf_p 0 sin(0 {PILOT_EMF / 2} 850e6)",
-             f"Vrf_n emf_n 0 sin(0 {-PILOT_EMF / 2} 850e6)",
-             DUT.replace("cal_en sample_a sample_b strobe swap cmp", "0 0 0 0 0 cmp"),
              "Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code={trimcode}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out_p) v(out_n) v(emf_p) v(emf_n)"]
     for code in ESTIMATE_CODES:
@@ -89,8 +108,8 @@ def estimate(env, folder):
         wave = spectrum.load(folder / f"estimate_{code}.txt")
         out = spectrum.tones(wave, "out_p", "out_n", [850e6], start, ESTIMATE_WINDOW)[850e6]
         emf = spectrum.tones(wave, "emf_p", "emf_n", [850e6], start, ESTIMATE_WINDOW)[850e6]
-        residues[code] = complex(out.amplitude / emf.amplitude * math.cos(math.radians(out.phase_deg - emf.phase_deg)),
-                                 out.amplitude / emf.amplitude * math.sin(math.radians(out.phase_deg - emf.phase_deg)))
+        ratio, angle = out.amplitude / emf.amplitude, math.radians(out.phase_deg - emf.phase_deg)
+        residues[code] = complex(ratio * math.cos(angle), ratio * math.sin(angle))
     low, high = ESTIMATE_CODES
     slope = (residues[high] - residues[low]) / (high - low)
     if abs(slope) == 0:
@@ -108,7 +127,7 @@ def logic_lines(preset):
         f"Vclk clk_src 0 pulse(0 {{vdd}} 20n 80p 80p {CLOCK_PERIOD / 2 - 80e-12:.6g} {CLOCK_PERIOD:.6g})",
         "Xclk clk_a clk_src vdd_logic 0 sg13g2_buf_1",
         "Vlogic vdd vdd_logic 0",
-        "Vrst rst_a 0 pwl(0 0 40n 0 40.08n {vdd})",
+        f"Vrst rst_a 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 80e-12:.6g} {{vdd}})",
         "Vstart start_a 0 0",
         "Vpreset preset_a 0 {vdd}",
         *(f"Vp{index} p{index}_a 0 {{{bit}*vdd}}" for index, bit in enumerate(bits)),
@@ -129,7 +148,7 @@ def logic_lines(preset):
     return lines
 
 
-def calibrate(env, folder, preset):
+def calibrate(env, folder, preset, stop):
     library = ROOT / "build" / "cal_search_w12.so"
     if not library.is_file():
         raise BenchError(f"{library} is missing; run make first")
@@ -145,7 +164,7 @@ def calibrate(env, folder, preset):
              f"Bemf_p emf_p 0 V = {pilot} + {tone}", f"Bemf_n emf_n 0 V = -({pilot}) - ({tone})",
              DUT, *logic_lines(preset),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-             f"tran 5p {WHOLE_STOP} 0 {STEP}", f"linearize {nodes}", f"wrdata whole.txt {nodes}", ".endc"]
+             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata whole.txt {nodes}", ".endc"]
     run("whole", lines, folder)
     return spectrum.load(folder / "whole.txt")
 
@@ -169,13 +188,17 @@ def main():
 
     best, residues = estimate(env, folder)
     nearest = min(31, max(0, round(best)))
-    preset = min(31, max(0, nearest + PRESET_OFFSET.get(env["corner"], 3)))
+    offset = PRESET_OFFSET.get(env["corner"], 3)
+    preset = nearest + offset
+    if not 0 <= preset <= 31:
+        raise BenchError(f"the estimate {best:.1f} leaves no preset three steps {'below' if offset < 0 else 'above'} it")
+    stop = RESET_RELEASE + DECISION_CYCLES[offset] * CLOCK_PERIOD + TONE_SETTLE + figures.WINDOW + MARGIN
     for code, residue in residues.items():
         print(f"residue_c{code}_db = {20 * math.log10(abs(residue)):.4g}")
     print(f"code_estimate = {best:.4g}")
     print(f"code_preset = {preset}")
 
-    wave = calibrate(env, folder, preset)
+    wave = calibrate(env, folder, preset, stop)
     time = wave.time
     done_at = crossing(time, wave["done"], vdd / 2)
     if done_at is None:
