@@ -19,14 +19,14 @@ ESTIMATE_CODES = (12, 20)
 ESTIMATE_STOP = 100e-9     # settle, then a 40 ns window (34 cycles of 850 MHz)
 BRANCH_DRIVE = 0.1         # 850 MHz per side at the bandpass node, near the pilot's level there
 ESTIMATE_WINDOW = 40e-9
-# The preset lies three steps off the estimate, below it at typical and fast_hot and above it at
-# slow_cold, and the logic must move one step towards it. From below the first trial (c + 1) wins
+# The preset lies three steps off the estimate, below it at typical and slow_cold and above it at
+# fast_hot, and the logic must move one step towards it. From below the first trial (c + 1) wins
 # after 33 clock cycles; from above it loses and c - 1 wins after 49.
-PRESET_OFFSET = {"typical": -3, "slow_cold": 3, "fast_hot": -3}
+PRESET_OFFSET = {"typical": -3, "slow_cold": -3, "fast_hot": 3}
 RESET_RELEASE = 40e-9
 DECISION_CYCLES = {-3: 33, 3: 49}
 TONE_SETTLE = 60e-9
-MARGIN = 40e-9
+MARGIN = 30e-9
 STEP = 10e-12
 CLOCK_PERIOD = 1 / 56.25e6
 
@@ -149,24 +149,38 @@ def logic_lines(preset):
 
 
 def calibrate(env, folder, preset, stop):
+    """The whole circuit with the logic acting, from the preset until the logic is done, pilot only."""
     library = ROOT / "build" / "cal_search_w12.so"
     if not library.is_file():
         raise BenchError(f"{library} is missing; run make first")
     link = folder / "cal_search_w12.so"
     link.unlink(missing_ok=True)
     link.symlink_to(library)
-    vdd = float(env["vdd"])
-    tone = f"{TONE_EMF / 2}*sin(2*pi*900e6*time)*(v(done) > {vdd / 2} ? 1 : 0)"
     pilot = f"{PILOT_EMF / 2}*sin(2*pi*850e6*time)"
-    nodes = "v(out_p) v(out_n) v(emf_p) v(emf_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) " \
-            "v(xdut.hold_a) v(xdut.hold_b) v(strobe) v(swap) v(cmp)"
+    nodes = "v(done) v(cal_en) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) v(xdut.hold_b) v(strobe) v(swap) v(cmp)"
     lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
-             f"Bemf_p emf_p 0 V = {pilot} + {tone}", f"Bemf_n emf_n 0 V = -({pilot}) - ({tone})",
+             f"Vrf_p emf_p 0 sin(0 {PILOT_EMF / 2} 850e6)", f"Vrf_n emf_n 0 sin(0 {-PILOT_EMF / 2} 850e6)",
              DUT, *logic_lines(preset),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata whole.txt {nodes}", ".endc"]
-    run("whole", lines, folder)
-    return spectrum.load(folder / "whole.txt")
+             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata calibrate.txt {nodes}", ".endc"]
+    run("calibrate", lines, folder)
+    return spectrum.load(folder / "calibrate.txt")
+
+
+def passband(env, folder, code):
+    """The whole circuit at the code that the logic left, with the pilot and the 900 MHz tone. The logic is
+    idle once done, so its outputs are held by the same kit buffers from fixed levels."""
+    nodes = "v(out_p) v(out_n) v(emf_p) v(emf_n)"
+    stop = TONE_SETTLE + figures.WINDOW
+    lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
+             f"Vpilot_p emf_p tone_p sin(0 {PILOT_EMF / 2} 850e6)", f"Vtone_p tone_p 0 sin(0 {TONE_EMF / 2} 900e6)",
+             f"Vpilot_n emf_n tone_n sin(0 {-PILOT_EMF / 2} 850e6)", f"Vtone_n tone_n 0 sin(0 {-TONE_EMF / 2} 900e6)",
+             DUT.replace("cal_en sample_a sample_b strobe swap cmp", "0 0 0 0 0 cmp"),
+             f"Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code={code}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
+             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata passband.txt {nodes}", ".endc"]
+    run("passband", lines, folder)
+    return figures.rejection(spectrum.load(folder / "passband.txt"), TONE_SETTLE)
 
 
 def crossing(time, values, level, after=0.0):
@@ -192,7 +206,7 @@ def main():
     preset = nearest + offset
     if not 0 <= preset <= 31:
         raise BenchError(f"the estimate {best:.1f} leaves no preset three steps {'below' if offset < 0 else 'above'} it")
-    stop = RESET_RELEASE + DECISION_CYCLES[offset] * CLOCK_PERIOD + TONE_SETTLE + figures.WINDOW + MARGIN
+    stop = RESET_RELEASE + DECISION_CYCLES[offset] * CLOCK_PERIOD + MARGIN
     for code, residue in residues.items():
         print(f"residue_c{code}_db = {20 * math.log10(abs(residue)):.4g}")
     print(f"code_estimate = {best:.4g}")
@@ -213,11 +227,7 @@ def main():
         print(f"hold_a_v = {wave['xdut.hold_a'][index]:.6g}")
         print(f"hold_b_v = {wave['xdut.hold_b'][index]:.6g}")
 
-    start = math.ceil((done_at + TONE_SETTLE) / STEP) * STEP
-    if start + figures.WINDOW > time[-1]:
-        raise BenchError(f"done at {done_at * 1e9:.1f} ns leaves no settled window before {time[-1] * 1e9:.0f} ns")
-    found = figures.rejection(wave, start)
-    for key, value in found.items():
+    for key, value in passband(env, folder, final).items():
         print(f"{key} = {value:.5g}")
 
     moved = abs(final - nearest) < abs(preset - nearest)
