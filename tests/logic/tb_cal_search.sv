@@ -3,7 +3,8 @@
 module tb_cal_search;
 
   localparam int W      = 8;
-  localparam int W0     = 72;
+  localparam int W0     = 72;    // the product's default, not passed down
+  localparam int Startup = 57;   // cycles of the 1000 ns start-up allowance
   localparam int SAMPLE = 4;
   localparam int Timeout = 2000;
 
@@ -16,7 +17,7 @@ module tb_cal_search;
   logic [4:0] trim;
   logic       sample_a, sample_b, strobe, swap, cal_en, done;
 
-  cal_search #(.W(W), .W0(W0), .SAMPLE(SAMPLE)) dut (.*);
+  cal_search #(.W(W), .SAMPLE(SAMPLE)) dut (.*);
 
   always #8.889 clk = ~clk;  // 56.25 MHz
 
@@ -115,6 +116,9 @@ module tb_cal_search;
       if (!done || cal_en || sample_a || sample_b || strobe || swap) ok = 1'b0;
     end
     if (first_sample != (use_preset ? W0 + 1 : W0)) ok = 1'b0;
+
+    // The first hold after reset must wait out the analog start-up and one detector settling time.
+    if (!use_preset && first_sample < Startup + W) ok = 1'b0;
     if (settle_errors != 0 || overlap_errors != 0) ok = 1'b0;
 
     $display("%-28s best %5.1f  code %2d  cycles %4d  first %0d settle %0d overlap %0d %s", name, best_half / 2.0, trim, cycles, first_sample, settle_errors, overlap_errors,
