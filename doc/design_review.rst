@@ -17,4 +17,69 @@ result now.
      - Fix
      - Test or run
      - Result now
-RESULTS_TABLE
+   * - R1
+     - Switch gates biased at 0.55 vdd under a 25% LO swing reach 1.72 V at fast_hot and leave open switches above threshold; the tank loses 6 to 15 dB.
+     - fatal
+     - Gate bias at 0.2 vdd through rppd, the mean of a 25% pulse, so the gate swings from about 0 V to vdd.
+     - tank bench (schematic), pilot on
+     - Largest gate voltage 1.115 / 1.034 / 1.193 V, open-switch margin below threshold 0.35 / 0.45 / 0.25 V at typical / slow_cold / fast_hot. Centre gain 2.45 / 2.87 / 2.13 dB, selectivity 7.28 / 7.33 / 6.55 dB. Fast_hot selectivity is 0.72 dB under typical, against 0.5 dB (open).
+   * - R2
+     - Only the notch branch carries the tank's switch and trim capacitance, so the branches differ by 9 to 17 degrees at 850 MHz and the null floor is 11 to 16 dB.
+     - fatal
+     - Replica of the notch core's terminal loading in the same cell.
+     - branch bench (schematic), real gm2 pair and amplifier
+     - R2_RESULT
+   * - R3
+     - A self-biased inverter's gm follows vdd, so the 50 MHz supply tone puts sidebands at 850 and 950 MHz (-21.5 dBc at slow_cold in a stand-in).
+     - fatal
+     - PMOS headers mirrored from one bias reference, gates decoupled to vdd.
+     - gm_gain bench (schematic); supply bench
+     - Chain gain moves 0.81 / 3.1 / 0.51% per 10 mV at 50 MHz (typical / slow_cold / fast_hot). The header runs out of headroom at slow_cold, so 0.9% is missed there (open, see the design notes). Supply row at typical, 4 mismatch samples: 37.57 to 37.76 dB against 35.
+   * - R4
+     - Near the null a square-law rectifier moves by microvolts per step, so comparator offset and hold pedestal decide and the search runs off.
+     - fatal
+     - 26 dB preamp, two matched holds, two strobes with swapped inputs that must agree.
+     - detector bench (schematic), best code and one and two steps away, both orders
+     - No wrong decision at any corner without mismatch (margin 4.2 / 3.4 / 4.3 mV at half a millivolt apart). Five draws per corner, not ten: one fast_hot draw ties on the 0.5 mV frames (open).
+   * - R5
+     - The 4-path staircase images at 2550 and 2750 MHz move the detector's minimum 2.4 to 4.3 steps below the best code.
+     - serious
+     - 1.2 GHz low-pass in the preamp (16.2 dB at 2550 MHz against 25.4 dB at 850 MHz).
+     - pilot-only calibration path at best - 4 to best + 4
+     - Not built yet (pending).
+   * - R6
+     - Divider-biased tails starve at slow_cold and the gain falls to 6 to -13 dB.
+     - serious
+     - Tails and headers mirrored from one current reference; gm_unit L for Vtn + abs(Vtp) of 0.85 V or less at ss, -40 C.
+     - gm_threshold and dda_bias benches (schematic)
+     - L = 0.35 um gives 0.833 V at slow_cold. Amplifier tail 1121 / 742 / 1586 uA a pair and gain 3.45 / 2.98 / 2.69 dB at typical / slow_cold / fast_hot.
+   * - R7
+     - From code 16 only codes 1 to 31 are reachable, and the first hold after a cold start came before the circuit had settled.
+     - serious
+     - Settle wait W0 after reset, start and preset, and a final extra step of 1.
+     - logic bench (Verilator); whole bench
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code in the whole bench is not built yet (pending).
+   * - R8
+     - The benches total 217 CPU minutes, over the CI limit on 2 cores.
+     - serious
+     - Short transients, faults only on short benches, reltol 1e-3 where a typical run agrees within 0.5 dB.
+     - make cpu-rate; CI timing
+     - R8_RESULT
+   * - S1
+     - A dead or inverted calibration path still passes the whole-circuit rows, since the bench presets the estimated best code.
+     - serious
+     - The whole bench presets the code three steps from the estimate (below it at typical and slow_cold, above it at fast_hot) and fails unless the logic moves one step towards it.
+     - whole bench; row calibration_direction
+     - S1_RESULT
+   * - S2
+     - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
+     - fatal
+     - Smaller open dummies in the replica, sized in transient runs of both branches.
+     - branch bench; row replica_phase
+     - Held: full-size dummies lagged by 9.3 degrees. S2_RESULT
+   * - S3
+     - The search's first hold after reset came before the 1000 ns that the self-biased blocks may take to start.
+     - serious
+     - Default W0 of 72 cycles after reset; 12 cycles only as an override in the preset whole-circuit run.
+     - logic bench checks the product's own W0
+     - Held. The first hold comes 72 cycles (1280 ns) after reset, and the bench fails below 65 cycles.

@@ -51,7 +51,57 @@ corner named.
   We estimate that 4 dB at 1 GHz needs about 3.2 mW, which the 16 mW budget does not leave. The
   bandwidth at slow_cold fell from 1.0 GHz to 0.84 GHz with the tail current.
 
+## Tanks and notch core
+
+- **Tank B loaded by tank A's switches.** With the 96 um switches of tank A, tank B gave 16.3 dB and
+  5.9 dB of selectivity, because about 0.45 pF of junction capacitance per node is recharged at every
+  edge and loads the 250 ohm node. The cell takes a finger count, and tank B uses 32 um switches
+  (17.9 dB and 7.4 dB with a 40 mS stand-in for gm1).
+- **Tank A short of its budget.** The centre gain is 2.45 dB against +4 dB. The node without any tank
+  gives 4.08 dB, and the 4-path harmonic loss costs about 1.6 dB whatever the sizing, so the budget row
+  should have read about +2.5 dB.
+- **Static replica lagged the switched tank.** With full-size open dummies the reference branch lagged
+  the notch branch by 9.3 degrees at 850 MHz. In the tank the switch capacitance is recharged from one
+  path's voltage to the next at every edge, which loads the node less than the same capacitance held
+  static. The open dummies are now smaller, and the two branches agree within 1.5 degrees at code 16
+  with stand-in drivers.
+- **k off centre.** With the replica trim at code 16, k(16) was 0.74, outside the trim range, because
+  the tank's centre loss includes switch charge sharing. Always-on units in the replica brought it back.
+- **Notch leaking into the passband.** 28 pF paths left the notch path only 14.9 dB lower at 900 MHz
+  than at 850 MHz. Larger path capacitors now keep it at least 15 dB lower at every code.
+- **Span too small.** A large base leg gave a span of 1.39. About 2.6 mS at the tank output does not
+  move with the code, so the step is the unit conductance over the fixed plus base conductance. A
+  smaller base leg and unit gave a span of 1.58.
+- **Centring with the real drivers.** With the real gm2 pair and amplifier in place of stand-ins,
+  k(16) fell to 0.88 and the span to 1.36, and the phase of V_n against V_r drifted 7 degrees over the
+  codes. NOTCH_RECENTRE
+
+## Calibration path and logic
+
+- **Verilator library name.** `ngspice vlnggen` names its library after a .v source, so a .sv source
+  gives a hidden file called `.so`. The build runs each variant in its own folder and renames it.
+- **Preamp short of gain.** Two stages gave 16 dB, because at L = 0.13 um the pairs run at a gm/Id of
+  about 8. A third stage brought it to 26.7 dB, and 25.4 dB after the rectifier was ac-coupled.
+- **Comparator offset.** The first StrongARM had 3.9 mV of offset sigma, and its offset moved with the
+  swap state by 4.3 mV sigma because kickback flowed through mismatched swap switches. Slow_cold draws
+  made two to four wrong decisions. Wider swap switches, a larger pair and a larger latch brought it to
+  1.2 mV. At fast_hot the high overdrive still gave 3.4 mV, and a weaker tail with a 32 um2 pair and
+  L = 0.5 um latch devices brought it to about 2.5 mV.
+- **Rectifier imbalance.** The preamp's offset, amplified 20 times, unbalanced the two half-waves of
+  the rectifier. The followers are now ac-coupled and biased at the last stage's common mode.
+- **First hold too early after reset.** The search waited 12 cycles after reset, shorter than the
+  1000 ns that the self-biased blocks may take to start. The default is now 72 cycles, and the 12-cycle
+  wait is only used by the whole-circuit bench, which starts from a settled operating point.
+
 ## Benches
 
 - **LO drive too weak.** One sg13g2_buf_16 per phase could not slew 1 pF at 900 MHz, and the gate
   never reached vdd. Each phase is now driven by four sg13g2_inv_16 in parallel.
+- **XSPICE bridges slow the whole circuit.** With the adc_bridge into the logic in place, the whole
+  circuit took about 3 CPU s per simulated ns and twice the time points of the same deck without it
+  (about 1.2 s per ns), even with every bridged input held constant. The whole bench therefore runs the
+  logic only until it is done, and measures the passband in a second run at the code that the logic
+  left, with the same kit buffers holding the bits.
+- **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
+  gave every figure within 0.11 dB (gain 14.64 and 14.62 dB, worst product 37.57 and 37.57 dB), and the
+  power bench runs 2.4 times faster.
