@@ -48,7 +48,7 @@ Xdut vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4
 set wr_singlescale
 set wr_vecnames
 save nout_p nout_n rout_p rout_n
-foreach c 16 0 1 31
+foreach c 16 0 1 15 31
   alterparam code=$c
   reset
   tran 10p 280n 0 10p

@@ -1,14 +1,16 @@
 """Reads the branch bench's waveforms and prints phase, ratio and trim figures.
 
 V_n and V_r are single-bin DFTs of nout and rout (differential) over the last 160 ns.
-k(code) is |V_n / V_r| at 850 MHz, so the stand-ins' gain cancels. The step is taken
-from code 0 to 1, where the load conductance is least and the relative step largest.
+k(code) is |V_n / V_r| at 850 MHz, so the transconductors' gain cancels. Steps are taken
+from code 0 to 1, where the load conductance is least and the relative step largest, and
+from 15 to 16, where every bit changes.
 """
 import os
 import numpy as np
 
 run = os.environ.get("SIGNOFF_DIR", ".")
-CODES = [0, 1, 16, 31]
+CODES = [0, 1, 15, 16, 31]
+STEPS = [(0, 1), (15, 16)]
 T1, DT = 280e-9, 5e-12
 grid = np.arange(T1 - 160e-9, T1, DT)
 
@@ -41,5 +43,7 @@ for c in CODES:
     if c == 16:
         print(f"vn_mv_c16 = {2 * abs(p[850e6][0]) * 1e3:.2f}")
 
-print(f"max_step_pct = {abs(k[0] / k[1] - 1) * 100:.3f}")
+for a, b in STEPS:
+    print(f"step_pct_c{a}_c{b} = {abs(k[a] / k[b] - 1) * 100:.3f}")
+print(f"max_step_pct = {max(abs(k[a] / k[b] - 1) for a, b in STEPS) * 100:.3f}")
 print(f"span = {k[0] / k[31]:.4f}")

@@ -14,7 +14,7 @@ Xrb2 g2 vlo vss rppd w=0.5u l=5.6u
 Xrb3 g3 vlo vss rppd w=0.5u l=5.6u
 
 * TANK SWITCHES
-* 32 um gives about 28 ohm, small beside the 190 ohm load and cheap in LO charge
+* 32 um gives about 28 ohm, small beside the load and cheap in LO charge
 Xip0 nin_p g0 mp0 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 Xop0 mp0 g0 nout_p vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 Xip1 nin_p g1 mp1 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
@@ -33,19 +33,22 @@ Xin3 nin_n g1 mn3 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12
 Xon3 mn3 g1 nout_n vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * PATH CAPACITORS
-* 170 um square (43 pF) keeps |H(900)| 15 dB under the centre at code 31 and fast_hot
-Xcp0 mp0 vss cap_cmim w=170u l=170u
-Xcp1 mp1 vss cap_cmim w=170u l=170u
-Xcp2 mp2 vss cap_cmim w=170u l=170u
-Xcp3 mp3 vss cap_cmim w=170u l=170u
-Xcn0 mn0 vss cap_cmim w=170u l=170u
-Xcn1 mn1 vss cap_cmim w=170u l=170u
-Xcn2 mn2 vss cap_cmim w=170u l=170u
-Xcn3 mn3 vss cap_cmim w=170u l=170u
+* 240 um square (86 pF) keeps |H(900)| 15 dB under the centre at code 31 and fast_hot. The
+* heavier trim load widens the tank, and 170 um left code 16 at 13.5 dB.
+Xcp0 mp0 vss cap_cmim w=240u l=240u
+Xcp1 mp1 vss cap_cmim w=240u l=240u
+Xcp2 mp2 vss cap_cmim w=240u l=240u
+Xcp3 mp3 vss cap_cmim w=240u l=240u
+Xcn0 mn0 vss cap_cmim w=240u l=240u
+Xcn1 mn1 vss cap_cmim w=240u l=240u
+Xcn2 mn2 vss cap_cmim w=240u l=240u
+Xcn3 mn3 vss cap_cmim w=240u l=240u
 
 * TRIM LOADS
-* The base leg is 33 units against 31 for the bits. The tank's switch capacitance and the driver
-* add about 2.6 mS at nout that no code moves, so this puts the first step of k near 1.8%.
+* The gm2 output seen through the tank, with the dda input, puts about 4.3 mS and 3.8 mS of
+* capacitive susceptance on nout (19 and 17 LSB) that no code moves. The base leg brings code 0
+* to about 48 LSB in all, which sets the span near 1.58 and the first step near 1.8%. The LSB is
+* twice the earlier one because 33 old units of base plus this source left a span of 1.36.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 
@@ -72,104 +75,27 @@ Xrin2 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.6
 Xron2 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xrtp rout_p vss vdd vss vss vss vss vdd trim_load
 Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
-* 23 more units on each side scale the reference down by the tank's centre loss, so k is
-* near 1 at code 16. Code up adds conductance, so k falls as the code rises.
-Xrap rap vdd vss vss sg13_lv_nmos w=23u l=0.13u ng=23 as=4.52p ad=4.52p ps=33.04u pd=33.04u
-Xrrp0 rout_p rap vss rppd w=0.5u l=16u
-Xrrp1 rout_p rap vss rppd w=0.5u l=16u
-Xrrp2 rout_p rap vss rppd w=0.5u l=16u
-Xrrp3 rout_p rap vss rppd w=0.5u l=16u
-Xrrp4 rout_p rap vss rppd w=0.5u l=16u
-Xrrp5 rout_p rap vss rppd w=0.5u l=16u
-Xrrp6 rout_p rap vss rppd w=0.5u l=16u
-Xrrp7 rout_p rap vss rppd w=0.5u l=16u
-Xrrp8 rout_p rap vss rppd w=0.5u l=16u
-Xrrp9 rout_p rap vss rppd w=0.5u l=16u
-Xrrp10 rout_p rap vss rppd w=0.5u l=16u
-Xrrp11 rout_p rap vss rppd w=0.5u l=16u
-Xrrp12 rout_p rap vss rppd w=0.5u l=16u
-Xrrp13 rout_p rap vss rppd w=0.5u l=16u
-Xrrp14 rout_p rap vss rppd w=0.5u l=16u
-Xrrp15 rout_p rap vss rppd w=0.5u l=16u
-Xrrp16 rout_p rap vss rppd w=0.5u l=16u
-Xrrp17 rout_p rap vss rppd w=0.5u l=16u
-Xrrp18 rout_p rap vss rppd w=0.5u l=16u
-Xrrp19 rout_p rap vss rppd w=0.5u l=16u
-Xrrp20 rout_p rap vss rppd w=0.5u l=16u
-Xrrp21 rout_p rap vss rppd w=0.5u l=16u
-Xrrp22 rout_p rap vss rppd w=0.5u l=16u
-Xran ran vdd vss vss sg13_lv_nmos w=23u l=0.13u ng=23 as=4.52p ad=4.52p ps=33.04u pd=33.04u
-Xrrn0 rout_n ran vss rppd w=0.5u l=16u
-Xrrn1 rout_n ran vss rppd w=0.5u l=16u
-Xrrn2 rout_n ran vss rppd w=0.5u l=16u
-Xrrn3 rout_n ran vss rppd w=0.5u l=16u
-Xrrn4 rout_n ran vss rppd w=0.5u l=16u
-Xrrn5 rout_n ran vss rppd w=0.5u l=16u
-Xrrn6 rout_n ran vss rppd w=0.5u l=16u
-Xrrn7 rout_n ran vss rppd w=0.5u l=16u
-Xrrn8 rout_n ran vss rppd w=0.5u l=16u
-Xrrn9 rout_n ran vss rppd w=0.5u l=16u
-Xrrn10 rout_n ran vss rppd w=0.5u l=16u
-Xrrn11 rout_n ran vss rppd w=0.5u l=16u
-Xrrn12 rout_n ran vss rppd w=0.5u l=16u
-Xrrn13 rout_n ran vss rppd w=0.5u l=16u
-Xrrn14 rout_n ran vss rppd w=0.5u l=16u
-Xrrn15 rout_n ran vss rppd w=0.5u l=16u
-Xrrn16 rout_n ran vss rppd w=0.5u l=16u
-Xrrn17 rout_n ran vss rppd w=0.5u l=16u
-Xrrn18 rout_n ran vss rppd w=0.5u l=16u
-Xrrn19 rout_n ran vss rppd w=0.5u l=16u
-Xrrn20 rout_n ran vss rppd w=0.5u l=16u
-Xrrn21 rout_n ran vss rppd w=0.5u l=16u
-Xrrn22 rout_n ran vss rppd w=0.5u l=16u
+* The extra leg scales the reference down by the tank's centre loss, so k is near 1 at code 16.
+* Code up adds conductance at nout, so k falls as the code rises.
+Xrap rap vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+Xrrp rout_p rap vss rppd w=24u l=16u ; 24 LSB
+Xran ran vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+Xrrn rout_n ran vss rppd w=24u l=16u
 .ends notch_core
 
-* Binary legs of unit resistors over triode NMOS, beside a base leg of 33 units
+* Binary legs over triode NMOS beside a base leg. Each leg is one rppd as wide as its weight in
+* 1 um units, since the kit's width offset is 6 nm and the weights hold to 0.6%.
 .subckt trim_load out vss on b0 b1 b2 b3 b4
-Xmb sb on vss vss sg13_lv_nmos w=33u l=0.13u ng=33 as=6.42p ad=6.42p ps=46.84u pd=46.84u
-Xrb0 out sb vss rppd w=2u l=16u ; four units wide
-Xrb1 out sb vss rppd w=2u l=16u
-Xrb2 out sb vss rppd w=2u l=16u
-Xrb3 out sb vss rppd w=2u l=16u
-Xrb4 out sb vss rppd w=2u l=16u
-Xrb5 out sb vss rppd w=2u l=16u
-Xrb6 out sb vss rppd w=2u l=16u
-Xrb7 out sb vss rppd w=2u l=16u
-Xrb8 out sb vss rppd w=0.5u l=16u
-Xm0 s0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 kohm, a twelfth of the unit resistor
-Xr0_0 out s0 vss rppd w=0.5u l=16u ; unit, 8.4 kohm
-Xm1 s1 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-Xr1_0 out s1 vss rppd w=0.5u l=16u
-Xr1_1 out s1 vss rppd w=0.5u l=16u
-Xm2 s2 b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-Xr2_0 out s2 vss rppd w=0.5u l=16u
-Xr2_1 out s2 vss rppd w=0.5u l=16u
-Xr2_2 out s2 vss rppd w=0.5u l=16u
-Xr2_3 out s2 vss rppd w=0.5u l=16u
-Xm3 s3 b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-Xr3_0 out s3 vss rppd w=0.5u l=16u
-Xr3_1 out s3 vss rppd w=0.5u l=16u
-Xr3_2 out s3 vss rppd w=0.5u l=16u
-Xr3_3 out s3 vss rppd w=0.5u l=16u
-Xr3_4 out s3 vss rppd w=0.5u l=16u
-Xr3_5 out s3 vss rppd w=0.5u l=16u
-Xr3_6 out s3 vss rppd w=0.5u l=16u
-Xr3_7 out s3 vss rppd w=0.5u l=16u
-Xm4 s4 b4 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-Xr4_0 out s4 vss rppd w=0.5u l=16u
-Xr4_1 out s4 vss rppd w=0.5u l=16u
-Xr4_2 out s4 vss rppd w=0.5u l=16u
-Xr4_3 out s4 vss rppd w=0.5u l=16u
-Xr4_4 out s4 vss rppd w=0.5u l=16u
-Xr4_5 out s4 vss rppd w=0.5u l=16u
-Xr4_6 out s4 vss rppd w=0.5u l=16u
-Xr4_7 out s4 vss rppd w=0.5u l=16u
-Xr4_8 out s4 vss rppd w=0.5u l=16u
-Xr4_9 out s4 vss rppd w=0.5u l=16u
-Xr4_10 out s4 vss rppd w=0.5u l=16u
-Xr4_11 out s4 vss rppd w=0.5u l=16u
-Xr4_12 out s4 vss rppd w=0.5u l=16u
-Xr4_13 out s4 vss rppd w=0.5u l=16u
-Xr4_14 out s4 vss rppd w=0.5u l=16u
-Xr4_15 out s4 vss rppd w=0.5u l=16u
+Xmb sb on vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u ; 2 um per LSB, as in the bits
+Xrb out sb vss rppd w=28u l=16u ; 28 LSB
+Xm0 s0 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.35 kohm, a twelfth of the LSB resistor
+Xr0 out s0 vss rppd w=1u l=16u ; LSB, 4.2 kohm
+Xm1 s1 b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xr1 out s1 vss rppd w=2u l=16u
+Xm2 s2 b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xr2 out s2 vss rppd w=4u l=16u
+Xm3 s3 b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+Xr3 out s3 vss rppd w=8u l=16u
+Xm4 s4 b4 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+Xr4 out s4 vss rppd w=16u l=16u
 .ends trim_load
