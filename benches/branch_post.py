@@ -1,6 +1,6 @@
 """Reads the branch bench's waveforms and prints phase, ratio and trim figures.
 
-V_n and V_r are single-bin DFTs of nout and rout (differential) over the last 160 ns.
+V_n and V_r are single-bin DFTs of nout and rout (differential) over the last 80 ns.
 k(code) is |V_n / V_r| at 850 MHz, so the transconductors' gain cancels. Steps are taken
 from code 0 to 1, where the load conductance is least and the relative step largest, and
 from 15 to 16, where every bit changes.
@@ -12,7 +12,10 @@ run = os.environ.get("SIGNOFF_DIR", ".")
 CODES = [0, 1, 15, 16, 31]
 STEPS = [(0, 1), (15, 16)]
 T1, DT = 280e-9, 5e-12
-grid = np.arange(T1 - 160e-9, T1, DT)
+
+# The notch tank settles with a time constant near 30 ns at slow_cold, so only the last 80 ns
+# are read. 850 and 900 MHz are still whole bins of that window.
+grid = np.arange(T1 - 80e-9, T1, DT)
 
 def phasors(code):
     path = os.path.join(run, f"branch_c{code}.txt")

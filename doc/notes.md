@@ -31,6 +31,26 @@ corner named.
   0.22 V below the sources of the input pairs, and the gain was -4.6 dB. A pull-up on the sense node
   (outputs now at 0.35 V), a separate gain resistor and wider 0.13 um input pairs fixed it.
 
+## Notch core
+
+- **Trim load centred on stand-ins.** The first load was sized with Norton stand-ins for gm2, which
+  left about 2.6 mS at nout that no code moves. The real gm2 and dda put about 4.3 mS and 3.8 mS of
+  capacitive susceptance there, which with the 33-unit base leg is some 72 LSB at code 0. The span
+  fell to 1.36 and k(16) to 0.88. The LSB is now twice as large (1 um rppd, 4.2 kohm) over a base leg
+  of 28 LSB, so code 0 sits near 48 LSB. Typical span is 1.58 with a first step of 1.8%.
+- **Notch tank too wide.** The heavier load widened the tank, and with 170 um path capacitors |H(900)|
+  was only 13.5 dB under the centre at code 16. The capacitors are now 240 um square (86 pF), which
+  gives 18.2 dB at code 31 at typical.
+- **Replica out of scale.** The replica leg was sized from an AC run of the reference branch, which
+  is time-invariant, against the earlier design, and the ratio the tank needs came from a fit of the
+  notch branch's admittance to the first real-driver run. A 24 LSB leg gave k(16) = 0.996 at 0.8
+  degrees on the first transient.
+- **Phase drift over the code (open).** V_n moves about 7.5 degrees against V_r from code 0 to 31,
+  because the fixed part at nout is capacitive and the trim legs are resistive. The replica holds the
+  phase at code 16 within 1 degree, and the codes two steps from either end are about 3.5 degrees off.
+  A larger LSB reduces the drift but costs passband gain, which already fell by about 4 dB in this
+  bench with the heavier load.
+
 ## Benches
 
 - **LO drive too weak.** One sg13g2_buf_16 per phase could not slew 1 pF at 900 MHz, and the gate
