@@ -45,10 +45,9 @@ Xcn2 mn2 vss cap_cmim w=240u l=240u
 Xcn3 mn3 vss cap_cmim w=240u l=240u
 
 * TRIM LOADS
-* The gm2 output seen through the tank, with the dda input, puts about 4.3 mS and 3.8 mS of
+* The gm2 output seen through the tank, with the dda input, puts about 4.1 mS and 3.8 mS of
 * capacitive susceptance on nout (19 and 17 LSB) that no code moves. The base leg brings code 0
-* to about 48 LSB in all, which sets the span near 1.58 and the first step near 1.8%. The LSB is
-* twice the earlier one because 33 old units of base plus this source left a span of 1.36.
+* to about 47 LSB in all, which sets the span near 1.58 and the first step near 1.8%.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 

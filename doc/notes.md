@@ -34,22 +34,29 @@ corner named.
 ## Notch core
 
 - **Trim load centred on stand-ins.** The first load was sized with Norton stand-ins for gm2, which
-  left about 2.6 mS at nout that no code moves. The real gm2 and dda put about 4.3 mS and 3.8 mS of
-  capacitive susceptance there, which with the 33-unit base leg is some 72 LSB at code 0. The span
-  fell to 1.36 and k(16) to 0.88. The LSB is now twice as large (1 um rppd, 4.2 kohm) over a base leg
-  of 28 LSB, so code 0 sits near 48 LSB. Typical span is 1.58 with a first step of 1.8%.
+  left about 2.6 mS at nout that no code moves. The real gm2 and dda put about 4.1 mS and 3.8 mS of
+  capacitive susceptance there, which with the 33-unit base leg made some 72 units at code 0. The
+  span fell to 1.36 and k(16) to 0.88. The LSB is now twice as large (1 um rppd, 4.2 kohm) over a
+  base leg of 28 LSB, so code 0 sits near 47 LSB. Typical span is 1.58 with a first step of 1.8%.
+  The replica is loaded to match, so V_r and the passband gain through the reference branch fell
+  by about 4 dB (an AC run of that branch, old load against new).
 - **Notch tank too wide.** The heavier load widened the tank, and with 170 um path capacitors |H(900)|
   was only 13.5 dB under the centre at code 16. The capacitors are now 240 um square (86 pF), which
-  gives 18.2 dB at code 31 at typical.
+  gives 18.1 dB at code 31 at typical.
 - **Replica out of scale.** The replica leg was sized from an AC run of the reference branch, which
   is time-invariant, against the earlier design, and the ratio the tank needs came from a fit of the
-  notch branch's admittance to the first real-driver run. A 24 LSB leg gave k(16) = 0.996 at 0.8
+  notch branch's admittance to the first real-driver run. A 24 LSB leg gave k(16) = 0.998 at 0.7
   degrees on the first transient.
-- **Phase drift over the code (open).** V_n moves about 7.5 degrees against V_r from code 0 to 31,
-  because the fixed part at nout is capacitive and the trim legs are resistive. The replica holds the
-  phase at code 16 within 1 degree, and the codes two steps from either end are about 3.5 degrees off.
-  A larger LSB reduces the drift but costs passband gain, which already fell by about 4 dB in this
-  bench with the heavier load.
+- **Branch bench read before settling.** With the wider capacitors the notch tank settles with a
+  time constant near 30 ns at slow_cold, and the 160 ns window from 120 ns read k(0) 1.2% low and its
+  phase 0.6 degrees short. The post now reads the last 80 ns, which is within about 0.2%.
+- **Phase drift over the code (open).** V_n moves about 7.5 degrees against V_r from code 0 to 31
+  (8.3 at slow_cold), because the fixed part at nout is capacitive and the trim legs are resistive.
+  The replica holds the phase at code 16 within 1 degree, and the codes two steps from either end
+  are about 3.5 degrees off. A cap_cmim of about 10 fF per LSB across each bit resistor keeps the
+  admittance angle nearly constant. With a 30 LSB base this cut the drift to 3.9 degrees and raised
+  the span to 1.63, and with a 32 LSB base the first step was 1.95%, too near the 2% limit. A base
+  near 35 LSB should hold the step under 1.9%, but it is not yet verified at the corners.
 
 ## Benches
 
