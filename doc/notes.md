@@ -48,15 +48,23 @@ corner named.
   notch branch's admittance to the first real-driver run. A 24 LSB leg gave k(16) = 0.998 at 0.7
   degrees on the first transient.
 - **Branch bench read before settling.** With the wider capacitors the notch tank settles with a
-  time constant near 30 ns at slow_cold, and the 160 ns window from 120 ns read k(0) 1.2% low and its
+  time constant near 30 ns at slow_cold, and the 160 ns window from 120 ns read k(0) about 1% low and its
   phase 0.6 degrees short. The post now reads the last 80 ns, which is within about 0.2%.
 - **Phase drift over the code (open).** V_n moves about 7.5 degrees against V_r from code 0 to 31
   (8.3 at slow_cold), because the fixed part at nout is capacitive and the trim legs are resistive.
-  The replica holds the phase at code 16 within 1 degree, and the codes two steps from either end
+  The replica holds the phase at code 16 within 1.3 degrees, and the codes two steps from either end
   are about 3.5 degrees off. A cap_cmim of about 10 fF per LSB across each bit resistor keeps the
-  admittance angle nearly constant. With a 30 LSB base this cut the drift to 3.9 degrees and raised
-  the span to 1.63, and with a 32 LSB base the first step was 1.95%, too near the 2% limit. A base
-  near 35 LSB should hold the step under 1.9%, but it is not yet verified at the corners.
+  admittance angle nearly constant. Trial cores at typical gave these figures:
+
+  | Base leg | Replica leg | Drift, code 0 to 31 | Span | Step 0 to 1 | k(16) |
+  |---|---|---|---|---|---|
+  | 28 LSB, no capacitors (chosen) | 24 LSB | 7.6 degrees | 1.579 | 1.80% | 0.998 |
+  | 30 LSB | 26 LSB | 3.9 degrees | 1.630 | not run | 0.997 |
+  | 32 LSB | 28 LSB | 3.5 degrees | 1.608 | 1.95% | 1.013 |
+  | 35 LSB | 30 LSB | 3.1 degrees | 1.578 | 1.86% | 1.026 |
+
+  The 35 LSB base with a 32 LSB replica leg is the next candidate. It costs about 1 dB more of
+  V_r, and it still needs the corner runs.
 
 ## Benches
 
