@@ -63,8 +63,9 @@ corner named.
   | 32 LSB | 28 LSB | 3.5 degrees | 1.608 | 1.95% | 1.013 |
   | 35 LSB | 30 LSB | 3.1 degrees | 1.578 | 1.86% | 1.026 |
 
-  The 35 LSB base with a 32 LSB replica leg is the next candidate. It costs about 1 dB more of
-  V_r, and it still needs the corner runs.
+  The 35 LSB base with a 32 LSB replica leg is the next candidate. At fast_hot the 35 LSB trial
+  gave a first step of 1.83%, a span of 1.572 and 3.3 degrees of drift, but |H(900)| at code 31
+  was only 15.7 dB under the centre. It costs about 1 dB more of V_r, and slow_cold is not yet run.
 
 ## Benches
 
