@@ -51,6 +51,13 @@ corner named.
   We estimate that 4 dB at 1 GHz needs about 3.2 mW, which the 16 mW budget does not leave. The
   bandwidth at slow_cold fell from 1.0 GHz to 0.84 GHz with the tail current.
 
+- **Passband gain under 12 dB after the notch re-centring.** The heavier trim load that the real
+  drivers needed cut V_r by about 4 dB, and the whole chain fell to 11.1 dB at typical at code 16
+  (supply bench, no mismatch). The gain resistor went from 5.9 um to 20 um, which raises the amplifier's
+  gain at 900 MHz from 3.45 dB to 4.57 dB and lowers its bandwidth from 1.06 GHz to 0.80 GHz
+  (dda_bias bench, typical). The notch is not affected, since both branches pass through the same
+  amplifier. The gain is still short at the other corners (open).
+
 ## Tanks and notch core
 
 - **Tank B loaded by tank A's switches.** With the 96 um switches of tank A, tank B gave 16.3 dB and
@@ -72,9 +79,6 @@ corner named.
 - **Span too small.** A large base leg gave a span of 1.39. About 2.6 mS at the tank output does not
   move with the code, so the step is the unit conductance over the fixed plus base conductance. A
   smaller base leg and unit gave a span of 1.58.
-- **Centring with the real drivers.** With the real gm2 pair and amplifier in place of stand-ins,
-  k(16) fell to 0.88 and the span to 1.36, and the phase of V_n against V_r drifted 7 degrees over the
-  codes. NOTCH_RECENTRE
 
 ## Calibration path and logic
 
