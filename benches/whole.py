@@ -127,7 +127,7 @@ def logic_lines(preset):
         f"Vclk clk_src 0 pulse(0 {{vdd}} 20n 80p 80p {CLOCK_PERIOD / 2 - 80e-12:.6g} {CLOCK_PERIOD:.6g})",
         "Xclk clk_a clk_src vdd_logic 0 sg13g2_buf_1",
         "Vlogic vdd vdd_logic 0",
-        f"Vrst rst_a 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 80e-12:.6g} {{vdd}})",
+        f"Vrst rst_a 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 80e-12:.6g} {{vdd}})",
         "Vstart start_a 0 0",
         "Vpreset preset_a 0 {vdd}",
         *(f"Vp{index} p{index}_a 0 {{{bit}*vdd}}" for index, bit in enumerate(bits)),
@@ -149,7 +149,10 @@ def logic_lines(preset):
 
 
 def calibrate(env, folder, preset, stop):
-    """The whole circuit with the logic acting, from the preset until the logic is done, pilot only."""
+    """The whole circuit with the logic acting, from the preset until the logic is done, pilot only.
+    The run restarts a powered chip: the operating point is taken with cal_en high, and a reset edge
+    at 0.1 ns makes the logic drive its reset levels at once. Without this the detector powers up from
+    zero at the first clock edge and is still settling when the short preset wait ends."""
     library = ROOT / "build" / "cal_search_w12.so"
     if not library.is_file():
         raise BenchError(f"{library} is missing; run make first")
@@ -160,7 +163,7 @@ def calibrate(env, folder, preset, stop):
     nodes = "v(done) v(cal_en) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) v(xdut.hold_b) v(strobe) v(swap) v(cmp)"
     lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
              f"Vrf_p emf_p 0 sin(0 {PILOT_EMF / 2} 850e6)", f"Vrf_n emf_n 0 sin(0 {-PILOT_EMF / 2} 850e6)",
-             DUT, *logic_lines(preset),
+             DUT, *logic_lines(preset), f".ic v(cal_en)={env['vdd']}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
              f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata calibrate.txt {nodes}", ".endc"]
     run("calibrate", lines, folder)

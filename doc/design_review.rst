@@ -28,7 +28,7 @@ result now.
      - fatal
      - Replica of the notch core's terminal loading in the same cell.
      - branch bench (schematic), real gm2 pair and amplifier
-     - R2_RESULT
+     - Phase of V_n against V_r at 850 MHz, codes 0 / 16 / 31: -4.04 / 0.66 / 3.54 degrees at typical, -5.68 / -0.59 / 2.57 at slow_cold, -3.16 / 1.24 / 3.93 at fast_hot. Within 3 degrees near the centre code; the codes two steps from either end are about 3.5 degrees off (open, see the design notes).
    * - R3
      - A self-biased inverter's gm follows vdd, so the 50 MHz supply tone puts sidebands at 850 and 950 MHz (-21.5 dBc at slow_cold in a stand-in).
      - fatal
@@ -75,8 +75,8 @@ result now.
      - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
      - fatal
      - Smaller open dummies in the replica, sized in transient runs of both branches.
-     - branch bench; row replica_phase
-     - Held: full-size dummies lagged by 9.3 degrees. S2_RESULT
+     - branch bench
+     - Held: full-size dummies lagged by 9.3 degrees. With 6 um dummies the branches agree within 1.3 degrees at code 16 at every corner. The case runs in the branch bench but is not yet a row, because the bench prints the phase at fixed codes rather than at the best code (pending).
    * - S3
      - The search's first hold after reset came before the 1000 ns that the self-biased blocks may take to start.
      - serious

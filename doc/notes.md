@@ -142,6 +142,13 @@ corner named.
   (about 1.2 s per ns), even with every bridged input held constant. The whole bench therefore runs the
   logic only until it is done, and measures the passband in a second run at the code that the logic
   left, with the same kit buffers holding the bits.
+- **Detector not settled in the preset run.** The whole bench's operating point is taken before the
+  logic has driven anything, so cal_en started low and the detector powered up at the first clock
+  edge. Its ac-coupled followers were still moving by about 0.1 V some 500 ns later, when the 12-cycle
+  preset wait ended, and the first decision went the wrong way. The bench now takes the operating
+  point with cal_en high and resets the logic at 0.1 ns, which stands for a calibration restarted on a
+  powered chip. The detector's own power-up settling must still fit in the 72-cycle wait after reset;
+  it has not been measured (open).
 - **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
   gave every figure within 0.11 dB (gain 14.64 and 14.62 dB, worst product 37.57 and 37.57 dB), and the
   power bench runs 2.4 times faster.
