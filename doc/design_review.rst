@@ -34,7 +34,7 @@ result now.
      - fatal
      - PMOS headers mirrored from one bias reference, gates decoupled to vdd.
      - gm_gain bench (schematic); supply bench
-     - Chain gain moves 0.81 / 3.1 / 0.51% per 10 mV at 50 MHz (typical / slow_cold / fast_hot). The header runs out of headroom at slow_cold, so 0.9% is missed there (open, see the design notes). Supply row at typical, 4 mismatch samples: 37.57 to 37.76 dB against 35.
+     - Chain gain moves 0.81 / 3.1 / 0.51% per 10 mV at 50 MHz (typical / slow_cold / fast_hot). The header runs out of headroom at slow_cold, so 0.9% is missed there (open, see the design notes). Supply row with 4 mismatch samples (README run R-1): 37.1 to 37.4 dB at typical, 25.2 to 25.4 dB at slow_cold and 39.1 to 42.4 dB at fast_hot, against 35.
    * - R4
      - Near the null a square-law rectifier moves by microvolts per step, so comparator offset and hold pedestal decide and the search runs off.
      - fatal
@@ -64,13 +64,13 @@ result now.
      - serious
      - Short transients, faults only on short benches, reltol 1e-3 where a typical run agrees within 0.5 dB.
      - make cpu-rate; CI timing
-     - R8_RESULT
+     - The power bench runs at about 1.2 CPU s per simulated ns at reltol 1e-3, and the whole bench at about 3 s per ns with the logic bridged in, so the whole bench misses its 20-minute budget (open). reltol 1e-3 agreed with 1e-4 within 0.11 dB on one typical supply run. A full run on 2 cores has not been timed (pending).
    * - S1
      - A dead or inverted calibration path still passes the whole-circuit rows, since the bench presets the estimated best code.
      - serious
      - The whole bench presets the code three steps from the estimate (below it at typical and slow_cold, above it at fast_hot) and fails unless the logic moves one step towards it.
      - whole bench; row calibration_direction
-     - S1_RESULT
+     - Held. At slow_cold the logic moved from the preset 3 to 4, towards the estimate 6.4. At typical the first trial was judged worse, because the detector was not settled at the first strobe, and the run ended before done (open).
    * - S2
      - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
      - fatal

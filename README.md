@@ -24,7 +24,36 @@ and Verilator in the whole-circuit bench.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic transistor runs (no block is drawn or extracted yet, and no figure comes
+from a model). They come from `signoff run signoff/mounch.toml` in a clean clone at commit d220aa0
+(run R-1 below), unless the row names another run. The supply bench ran 4 mismatch samples a corner.
+
+| Row | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Passband gain at 900 MHz, notch active | at least 12 dB | not measured (whole bench did not finish) | 4.5 dB | see pending | R-1, whole |
+| Chain gain at code 16, 20 mV tone | (for reference) | 12.1 to 12.5 dB | 8.6 to 8.9 dB | 11.3 to 11.7 dB | R-1, supply |
+| Rejection at 850 MHz after calibration | at least 30 dB | not measured | 23.1 dB | see pending | R-1, whole |
+| Calibration moves one step towards the best code | 1 | no (done came after the run) | yes (3 to 4) | see pending | R-1, whole |
+| Supply tone products, 4 samples | at least 35 dB | 37.1 to 37.4 dB | 25.2 to 25.4 dB | 39.1 to 42.4 dB | R-1, supply |
+| Analog power | at most 20 mW | 15.93 mW | | | R-1, power |
+| Transconductor loop phase margin | at least 45 deg | 76.8 | 70.6 | 80.1 | R-1, gm_loop |
+| Amplifier CMFB phase margin | at least 45 deg | 74.2 | 66.3 | 95.9 | R-1, dda_loop |
+| Start-up settling from a supply ramp | at most 1000 ns | 306 ns | 410 ns | 271 ns | R-1, startup |
+| Logic bench failures | 0 | 0 (50 cases) | | | R-1, logic |
+| Unknown outputs after reset | 0 | 0 | | | R-1, reset |
+| Out-of-band IIP3 at 100 MHz offset (stretch) | at least 0 dBm | 16.5 dBm | | | R-1, iip3 |
+| Calibrated code, model | within 1 step | not built | | | |
+| Model against transistors | within 3 dB | not built | | | |
+| Noise figure estimate (stretch) | at most 6 dB | not built | | | |
+| Logic slack and routing | no negative slack, no violation | not built | | | |
+
+Every row not met, and every part not built yet, is listed with its reason in `signoff/pending`. The
+block benches and the review's runs are tabled in `doc/design_review.rst` and their failures in
+`doc/notes.md`.
+
+The whole bench takes about 3 CPU seconds per simulated ns, against 1.2 s per ns for the same circuit
+without the logic bridged in (the power bench deck, 50 ns at typical, 60 s of analysis). Run R-1 took
+about an hour on 8 cores, most of it the three whole-bench corners in parallel. A run on 2 cores has not been timed.
 
 ## Running it
 
