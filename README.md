@@ -27,13 +27,15 @@ and Verilator in the whole-circuit bench.
 All figures are schematic transistor runs (no block is drawn or extracted yet, and no figure comes
 from a model). They come from `signoff run signoff/mounch.toml` in a clean clone at commit d220aa0
 (run R-1 below), unless the row names another run. The supply bench ran 4 mismatch samples a corner.
+Run R-1 ended SIGNOFF FAIL because the pending list of that commit did not yet hold the whole-bench
+rows. The list was then completed from the run's own figures, with no circuit or bench changed.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Passband gain at 900 MHz, notch active | at least 12 dB | not measured (whole bench did not finish) | 4.5 dB | see pending | R-1, whole |
+| Passband gain at 900 MHz, notch active, pilot on | at least 12 dB | not measured (whole bench did not finish) | 4.5 dB | 6.9 dB | R-1, whole |
 | Chain gain at code 16, 20 mV tone | (for reference) | 12.1 to 12.5 dB | 8.6 to 8.9 dB | 11.3 to 11.7 dB | R-1, supply |
-| Rejection at 850 MHz after calibration | at least 30 dB | not measured | 23.1 dB | see pending | R-1, whole |
-| Calibration moves one step towards the best code | 1 | no (done came after the run) | yes (3 to 4) | see pending | R-1, whole |
+| Rejection at 850 MHz after calibration | at least 30 dB | not measured | 23.1 dB | 18.0 dB | R-1, whole |
+| Calibration moves one step towards the best code | 1 | no (done came after the run) | yes (3 to 4) | yes (16 to 15) | R-1, whole |
 | Supply tone products, 4 samples | at least 35 dB | 37.1 to 37.4 dB | 25.2 to 25.4 dB | 39.1 to 42.4 dB | R-1, supply |
 | Analog power | at most 20 mW | 15.93 mW | | | R-1, power |
 | Transconductor loop phase margin | at least 45 deg | 76.8 | 70.6 | 80.1 | R-1, gm_loop |
@@ -53,7 +55,7 @@ block benches and the review's runs are tabled in `doc/design_review.rst` and th
 
 The whole bench takes about 3 CPU seconds per simulated ns, against 1.2 s per ns for the same circuit
 without the logic bridged in (the power bench deck, 50 ns at typical, 60 s of analysis). Run R-1 took
-about an hour on 8 cores, most of it the three whole-bench corners in parallel. A run on 2 cores has not been timed.
+60 minutes on 8 cores (224 CPU minutes), most of it the three whole-bench corners in parallel. A run on 2 cores has not been timed.
 
 ## Running it
 
