@@ -33,7 +33,7 @@ Xr1n vdd d1n vss rppd w=1u l=12u b=0
 * Output common mode sense, which also biases the stage 1 gates
 Xs1p d1p cm1 vss rppd w=0.5u l=72u b=0                       ; 40 kohm, light differential load
 Xs1n d1n cm1 vss rppd w=0.5u l=72u b=0
-Xccm cm1 vss cap_cmim w=10u l=10u
+Xccm cm1 vss cap_cmim w=10u l=10u  ; 150 fF filters the sense node against the signal
 
 * STAGE 2
 Xm2p d2n d1p t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.7u pd=14u

@@ -76,7 +76,7 @@ Xrtp rout_p vss vdd vss vss vss vss vdd trim_load
 Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
 * The extra leg scales the reference down by the tank's centre loss, so k is near 1 at code 16.
 * Code up adds conductance at nout, so k falls as the code rises.
-Xrap rap vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+Xrap rap vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 2 um per LSB, as in the trim legs
 Xrrp rout_p rap vss rppd w=24u l=16u ; 24 LSB
 Xran ran vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 Xrrn rout_n ran vss rppd w=24u l=16u

@@ -4,14 +4,14 @@
 * The header runs at a quarter of the vbp current density so that it saturates at about 0.15 V.
 * The inverters leave it 0.2 V at typical but less than 0.1 V at slow_cold.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
-Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; long L for matching in the local mirror
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
-Xcg gate vdd cap_cmim w=40u l=40u
+Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF, corner near 13 MHz, well under the 50 MHz tone
 Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
@@ -25,8 +25,8 @@ Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=105u l=105u
-Xri_p in_p vss vss rppd w=0.5u l=19u b=0
+Xci_p in_p gin_p cap_cmim w=105u l=105u  ; 16.5 pF, large beside the gates and Miller capacitance of ten units
+Xri_p in_p vss vss rppd w=0.5u l=19u b=0  ; 10 kohm holds the port at 0 V DC, light beside the source
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
 Xup3 vdd_h vss gin_p gout_p gm_unit
@@ -37,8 +37,8 @@ Xup7 vdd_h vss gin_p gout_p gm_unit
 Xup8 vdd_h vss gin_p gout_p gm_unit
 Xup9 vdd_h vss gin_p gout_p gm_unit
 Xup10 vdd_h vss gin_p gout_p gm_unit
-Xco_p gout_p out_p cap_cmim w=73u l=73u
-Xro_p out_p vss vss rppd w=0.5u l=19u b=0
+Xco_p gout_p out_p cap_cmim w=73u l=73u  ; 8 pF, a few ohm at 900 MHz against the 250 ohm tank
+Xro_p out_p vss vss rppd w=0.5u l=19u b=0  ; 10 kohm holds the port at 0 V DC, light beside the load
 
 * N SIDE
 Xci_n in_n gin_n cap_cmim w=105u l=105u
@@ -80,7 +80,7 @@ Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=75u l=75u
+Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of five units
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
