@@ -45,6 +45,7 @@ let id_probe = -i(Vpd)
 wrdata tank_vth.txt id_probe
 save in_p in_n xdut.g0 xdut.g1 xdut.g2 xdut.g3 xdut.cp0 xdut.cp1 xdut.cp2 xdut.cp3 xdut.cn0 xdut.cn1 xdut.cn2 xdut.cn3
 tran 5p 220n 0 10p
+linearize v(in_p) v(in_n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
 wrdata tank.txt v(in_p) v(in_n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
 .endc
 .end

@@ -27,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save in_p in_n
 tran 5p 220n 0 10p
+linearize v(in_p) v(in_n)
 wrdata tank_b.txt v(in_p) v(in_n)
 .endc
 .end

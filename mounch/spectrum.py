@@ -38,15 +38,16 @@ class Tone:
         return 20 * math.log10(self.amplitude) if self.amplitude > 0 else -math.inf
 
 
-def load(path):
-    """Read a file from ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+def load(path, scale="time"):
+    """Read a file from ngspice's wrdata with wr_singlescale and wr_vecnames set. A DC sweep names its
+    scale after the swept source (v-sweep), which the caller gives as scale."""
     path = Path(path)
     if not path.is_file():
         raise SpectrumError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split() if lines else []
-    if len(names) < 2 or names[0].lower() != "time":
-        raise SpectrumError(f"{path}: the first line must name the columns, starting with time (set wr_vecnames)")
+    if len(names) < 2 or names[0].lower() != scale:
+        raise SpectrumError(f"{path}: the first line must name the columns, starting with {scale} (set wr_vecnames)")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if not rows:
         raise SpectrumError(f"{path}: no samples")
