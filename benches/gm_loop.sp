@@ -1,4 +1,4 @@
-gm_unit resistive feedback loop gain, gm1 and gm2 half circuits
+gm_unit resistive feedback loop gain, gm1, gm2r and gm2n half circuits
 
 * Each side of a group is rebuilt here from gm_unit_core and gm_unit_feedback with a probe
 * between the feedback resistors and the gates. The header is half of the group's, and
@@ -52,7 +52,7 @@ Xf110 gout1 fb1 0 gm_unit_feedback
 Vprobe1 fb1 gin1 dc 0 ac 1
 Iz1 0 gin1 dc 0 ac 0
 
-* GM2 HALF, 250 OHM SOURCE AND LOAD
+* GM2R HALF, 250 OHM SOURCE AND LOAD
 Xcp2 nd2 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xnd2 nd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc2 pd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -82,26 +82,68 @@ Xf25 gout2 fb2 0 gm_unit_feedback
 Vprobe2 fb2 gin2 dc 0 ac 1
 Iz2 0 gin2 dc 0 ac 0
 
+* GM2N HALF, 250 OHM SOURCE AND LOAD
+Xcp3 nd3 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xnd3 nd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc3 pd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd3 pd3 pd3 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+Xrg3 pd3 gate3 0 rppd w=1u l=19u b=0
+Xcg3 gate3 vdd cap_cmim w=40u l=40u
+Xh31 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh32 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh33 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh34 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Cvh3 vh3 0 1u
+Xrs3 in3 0 0 rppd w=4u l=3.6u b=0
+Xri3 in3 0 0 rppd w=0.5u l=19u b=0
+Xci3 in3 gin3 cap_cmim w=150u l=150u
+Xco3 gout3 out3 cap_cmim w=73u l=73u
+Xro3 out3 0 0 rppd w=0.5u l=19u b=0
+Xrl3 out3 0 0 rppd w=4u l=3.6u b=0
+Xu31 vh3 0 gin3 gout3 gm_unit_core
+Xu32 vh3 0 gin3 gout3 gm_unit_core
+Xu33 vh3 0 gin3 gout3 gm_unit_core
+Xu34 vh3 0 gin3 gout3 gm_unit_core
+Xu35 vh3 0 gin3 gout3 gm_unit_core
+Xu36 vh3 0 gin3 gout3 gm_unit_core
+Xu37 vh3 0 gin3 gout3 gm_unit_core
+Xu38 vh3 0 gin3 gout3 gm_unit_core
+Xf31 gout3 fb3 0 gm_unit_feedback
+Xf32 gout3 fb3 0 gm_unit_feedback
+Xf33 gout3 fb3 0 gm_unit_feedback
+Xf34 gout3 fb3 0 gm_unit_feedback
+Xf35 gout3 fb3 0 gm_unit_feedback
+Xf36 gout3 fb3 0 gm_unit_feedback
+Xf37 gout3 fb3 0 gm_unit_feedback
+Xf38 gout3 fb3 0 gm_unit_feedback
+Vprobe3 fb3 gin3 dc 0 ac 1
+Iz3 0 gin3 dc 0 ac 0
+
 .control
 * Middlebrook double injection: T = (Tv*Ti - 1)/(Tv + Ti + 2)
 ac dec 40 1e6 2e10
 let tv1 = -v(fb1)/v(gin1)
 let tv2 = -v(fb2)/v(gin2)
+let tv3 = -v(fb3)/v(gin3)
 alter @Vprobe1[acmag] = 0
 alter @Vprobe2[acmag] = 0
+alter @Vprobe3[acmag] = 0
 alter @Iz1[acmag] = 1
 alter @Iz2[acmag] = 1
+alter @Iz3[acmag] = 1
 ac dec 40 1e6 2e10
 let ti1 = -i(Vprobe1)/(1 + i(Vprobe1))
 let ti2 = -i(Vprobe2)/(1 + i(Vprobe2))
+let ti3 = -i(Vprobe3)/(1 + i(Vprobe3))
 let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
 let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
 
 * PHASE MARGIN AT THE LAST UNITY CROSSING
-let pm = vector(2)
-let fc = vector(2)
-let lf = vector(2)
-foreach k 1 2
+let pm = vector(3)
+let fc = vector(3)
+let lf = vector(3)
+foreach k 1 2 3
   let t = t$k
   let mt = mag(t)
   let ph = 180/pi*cph(t)
@@ -128,18 +170,24 @@ foreach k 1 2
   end
 end
 let gm1_pm = pm[0]
-let gm2_pm = pm[1]
+let gm2r_pm = pm[1]
+let gm2n_pm = pm[2]
 let gm1_fc_mhz = real(fc[0])/1e6
-let gm2_fc_mhz = real(fc[1])/1e6
+let gm2r_fc_mhz = real(fc[1])/1e6
+let gm2n_fc_mhz = real(fc[2])/1e6
 let gm1_lowfreq_db = lf[0]
-let gm2_lowfreq_db = lf[1]
+let gm2r_lowfreq_db = lf[1]
+let gm2n_lowfreq_db = lf[2]
 let phase_margin_deg = vecmin(pm)
 echo "gm1_pm_deg = $&gm1_pm"
-echo "gm2_pm_deg = $&gm2_pm"
+echo "gm2r_pm_deg = $&gm2r_pm"
+echo "gm2n_pm_deg = $&gm2n_pm"
 echo "gm1_crossing_mhz = $&gm1_fc_mhz"
-echo "gm2_crossing_mhz = $&gm2_fc_mhz"
+echo "gm2r_crossing_mhz = $&gm2r_fc_mhz"
+echo "gm2n_crossing_mhz = $&gm2n_fc_mhz"
 echo "gm1_loop_lf_db = $&gm1_lowfreq_db"
-echo "gm2_loop_lf_db = $&gm2_lowfreq_db"
+echo "gm2r_loop_lf_db = $&gm2r_lowfreq_db"
+echo "gm2n_loop_lf_db = $&gm2n_lowfreq_db"
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

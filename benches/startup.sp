@@ -13,8 +13,8 @@ Rsn rf_n 0 50
 Xgm1 vdd 0 vbp rf_p rf_n bp_p bp_n gm1
 Xlb1 bp_p 0 0 rppd w=4u l=3.6u b=0
 Xlb2 bp_n 0 0 rppd w=4u l=3.6u b=0
-Xgm2n vdd 0 vbp bp_p bp_n vn_p vn_n gm2
-Xgm2r vdd 0 vbp bp_p bp_n vr_p vr_n gm2
+Xgm2n vdd 0 vbp bp_p bp_n vn_p vn_n gm2n
+Xgm2r vdd 0 vbp bp_p bp_n vr_p vr_n gm2r
 Xln1 vn_p 0 0 rppd w=4u l=3.6u b=0
 Xln2 vn_n 0 0 rppd w=4u l=3.6u b=0
 Xlr1 vr_p 0 0 rppd w=4u l=3.6u b=0
