@@ -18,12 +18,40 @@ corner named.
 - **gm1 input loss.** A 10 pF coupling capacitor against about 4 pF of gate and Miller capacitance lost
   31% of the input. It is now 16.5 pF. The 10 kohm feedback resistor gave about 127 ohm of Miller input
   resistance, which loaded tank A, so it is now 30 kohm.
-- **Header headroom at slow_cold (open).** At ss, 1.08 V and -40 C the inverters need about 1.02 V at
-  their operating current, which leaves under 0.06 V across the header. The header then sits in triode
-  and gm follows vdd by about 3% per 10 mV at 50 MHz, against the 0.9% that the supply budget allows.
-  A unit with 2.9 times the gate area and 0.3 V of forward body bias on the PMOS were both tried and
-  gained under 0.1 V. This needs a change of the transconductor's supply scheme, which will be reviewed
-  before it is built.
+- **Header headroom at slow_cold.** At ss, 1.08 V and -40 C the inverters need about 1.02 V at their
+  operating current, which leaves under 0.06 V across the header. The header then sits in triode and
+  gm follows vdd by 1.5% per 10 mV at 50 MHz for gm1 alone, against the 0.9% that the whole chain may
+  take. A unit with 2.9 times the gate area and 0.3 V of forward body bias on the PMOS were both tried
+  and gained under 0.1 V.
+- **No saturated header fits at ss and 1.08 V.** For gm1 to reach 19.1 mS there (1.5 dB under typical)
+  the inverters need at least 1.00 V whatever the unit size, and the PMOS header's own saturation
+  voltage (PSP vdss) stays at 83 mV or more at -40 C even at W/L = 64000. A header with 50 mV of margin
+  therefore leaves at most 0.947 V. One run each at slow_cold and at ss, 1.08 V, 85 C (gm_gain, header
+  margin defined as V_SD minus vdss):
+
+  | Direction | Margin, -40 / 85 C | gm1, -40 / 85 C | gm1 tone at -40 C |
+  |---|---|---|---|
+  | First circuit, gm2 split into gm2r and gm2n | -80 / -103 mV | 17.75 / 17.15 mS | 1.47% |
+  | Header four times wider, L = 0.5 um, weak inversion | -56 / -72 mV | 18.72 / 18.06 mS | 1.51% |
+  | Half the inverter current density (N 48 um, P 144 um) | -33 / -22 mV | 16.91 / 15.80 mS | 0.76% |
+  | Unit L = 0.5 um (Vtn + abs(Vtp) 0.796 V against 0.833 V) | -81 mV / not run | 16.04 mS / not run | 1.42% |
+  | Constant-gm reference (NMOS beta multiplier with rppd) | -72 / -111 mV | 17.45 / 17.34 mS | 1.40% |
+  | All three, group current at two thirds | +46 / +74 mV | 14.28 / 14.08 mS | 0.70% |
+
+  The last line saturates the header but gives gm1 16.9 mS at typical, 2.6 dB under the first circuit.
+- **Saturated header still follows vdd.** At about 140 mV of V_SD the header's Early voltage is only 1.5
+  to 3 V, so with 46 mV of margin each group still moved 0.70% per 10 mV at slow_cold, about 1.4% for
+  gm1 and gm2 in series.
+- **Lower density costs current at 900 MHz.** With twice the unit width, 22.7 mS at typical needs
+  3.24 mA a side instead of 2.55, because the extra gate and drain capacitance against the 250 ohm load
+  outweighs the better gm/Id. The input impedance also falls from 43 to 30 ohm, which loads tank A.
+- **Constant-gm reference not adopted.** An NMOS beta multiplier held the gm of a headroom-free inverter
+  within -1.5 / +1.2 dB over the corners, against -0.95 / +0.87 dB for the rppd and Widlar reference,
+  mostly because of the rppd corners. It also cut the amplifier tail at slow_cold to 673 uA and its gain
+  to 3.55 dB. Its start-up took 384, 475 and 338 ns at typical, slow_cold and fast_hot.
+- **gm2n coupling divider.** Eight units behind 16.5 pF gave only 1.40 times gm2r from a 250 ohm source,
+  because of the gate divider. With 33 pF the ratio is 1.55 / 1.53 / 1.57 at typical / slow_cold /
+  fast_hot.
 
 ## Amplifier
 
