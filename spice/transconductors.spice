@@ -23,6 +23,7 @@ Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xh9 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
+Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=105u l=105u  ; 16.5 pF, large beside the gates and Miller capacitance of ten units
@@ -78,6 +79,7 @@ Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
+Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of five units
@@ -126,6 +128,7 @@ Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
+Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=150u l=150u  ; 33 pF, since with 16.5 pF the gate divider of eight units held gm2n to 1.4 times gm2r
@@ -156,3 +159,20 @@ Xco_n gout_n out_n cap_cmim w=73u l=73u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .ends gm2n
+
+* About 1 nF of NMOS gate capacitance on a group's supply. The header cannot stay saturated at ss
+* and 1.08 V, and there its triode resistance against this capacitor divides a 50 MHz supply tone
+* down by about 16 dB. L = 2 um keeps the channel's series resistance far below the 3 ohm of the
+* capacitance at 50 MHz. It sits on vdd_h only, never on vdd, where its gate leakage would double.
+.subckt supply_decap vdd_h vss
+Xc1 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u   ; 104 pF at 13 fF/um2
+Xc2 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc3 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc4 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc5 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc6 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc7 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc8 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc9 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc10 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+.ends supply_decap
