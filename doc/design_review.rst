@@ -83,3 +83,62 @@ result now.
      - Default W0 of 72 cycles after reset; 12 cycles only as an override in the preset whole-circuit run.
      - logic bench checks the product's own W0
      - Held. The first hold comes 72 cycles (1280 ns) after reset, and the bench fails below 65 cycles.
+
+Review of the transconductor supply change
+------------------------------------------
+
+The runs for R9 showed that no saturated header fits at ss and 1.08 V (see the design notes). We proposed
+to let the header enter triode there and to carry the 50 MHz rejection with about 1 nF of decoupling on
+each group's supply, with a wider header for gm at slow_cold. One reviewer with no part in the design read
+the proposal, the transconductor and bias netlists and the gm_gain runs, and ran its own stand-in decks
+(gm_gain, startup, AC and MOS-capacitor runs at slow_cold, typical and the ss, 1.08 V, 85 C crossing). It
+did not run the supply bench with mismatch, the power bench or a capacitor model with channel resistance.
+The verdict was to build with fixes. We built part (a) and (b) with today's header and a 1 nF NMOS gate
+capacitor per group, and left the header width as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - F1
+     - A header 16 times wider settles in 2590 ns at slow_cold (3068 ns with 1 nF), against 1000 ns, because the 50 uA local mirror must charge 16 times the gate. 2 nF on today's header does not settle.
+     - fatal as proposed
+     - Header width kept. 1 nF per group.
+     - startup bench
+     - 522 / 651 / 412 ns at typical / slow_cold / fast_hot with 1 nF per group.
+   * - F2
+     - Widening cannot bring gm1 within 1.5 dB at ss and 1.08 V, because the header gate stays at the mirror's small overdrive: 1.7 dB under at slow_cold and 2.1 dB at 85 C with 16 times the width.
+     - serious
+     - None in this round. gm1 at ss is printed as it is, and the passband margin is shown by the whole bench.
+     - gm_gain at typical, slow_cold and the 85 C crossing
+     - gm1 22.73 / 17.75 mS at typical / slow_cold (2.1 dB under), 17.14 mS at the crossing. Open.
+   * - F3
+     - A header widened without its local diode is in triode at typical too, and gm1 alone takes 14 mW.
+     - serious
+     - Not widened. A header is always scaled together with its local diode.
+     - gm_gain header margin at typical
+     - 13.5 mV over saturation at typical, as before.
+   * - F4
+     - A wider header adds 1.34 mW at typical.
+     - minor
+     - Not widened.
+     - power bench
+     - Listed with the whole-run figures in the README.
+   * - F5
+     - Below a few MHz the gain still follows vdd (2.3% per 10 mV at slow_cold), since the capacitor only acts at 50 MHz.
+     - minor
+     - None needed for the supply row, which is at 50 MHz. The datasheet must give the low-frequency sensitivity.
+     - gm_gain gm1_supply_pct
+     - 0.56 / 2.35% per 10 mV at typical / slow_cold.
+   * - F6
+     - The NMOS gate capacitor leaks 43 uA per nF on vdd_h at fast_hot, and 1 nF takes about 0.08 mm2 against 0.67 mm2 as cap_cmim.
+     - minor
+     - NMOS capacitor on vdd_h only, L = 2 um so that its channel resistance stays small at 50 MHz.
+     - power bench
+     - Built as stated.
