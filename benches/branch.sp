@@ -32,8 +32,8 @@ Vsn sn 0 sin(0 -0.1 850e6)
 Vsn9 sn9 sn sin(0 -0.01 900e6)
 Rbp sp9 band_p 250
 Rbn sn9 band_n 250
-Xgm2n vdd 0 vbp band_p band_n nin_p nin_n gm2
-Xgm2r vdd 0 vbp band_p band_n rin_p rin_n gm2
+Xgm2n vdd 0 vbp band_p band_n nin_p nin_n gm2n
+Xgm2r vdd 0 vbp band_p band_n rin_p rin_n gm2r
 
 * AMPLIFIER AND LNA LOAD
 Xdda vdd 0 vbp rout_p rout_n nout_p nout_n out_p out_n dda
@@ -44,15 +44,43 @@ XRl out_p out_n 0 rppd w=1u l=19.2u b=0
 Xdut vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4
 + nin_p nin_n nout_p nout_n rin_p rin_n rout_p rout_n notch_core
 
+* TRIM LEG PROBES
+* Loose copies of the trim load at 0 V DC, with the base leg alone and with one bit each, give the
+* admittance of every leg at 850 MHz. They are linear and time-invariant, so an AC run is valid here.
+Vleg_b leg_b 0 dc 0 ac 1
+Vleg_0 leg_0 0 dc 0 ac 1
+Vleg_1 leg_1 0 dc 0 ac 1
+Vleg_2 leg_2 0 dc 0 ac 1
+Vleg_3 leg_3 0 dc 0 ac 1
+Vleg_4 leg_4 0 dc 0 ac 1
+Xleg_b leg_b 0 vdd 0 0 0 0 0 trim_load
+Xleg_0 leg_0 0 vdd vdd 0 0 0 0 trim_load
+Xleg_1 leg_1 0 vdd 0 vdd 0 0 0 trim_load
+Xleg_2 leg_2 0 vdd 0 0 vdd 0 0 trim_load
+Xleg_3 leg_3 0 vdd 0 0 0 vdd 0 trim_load
+Xleg_4 leg_4 0 vdd 0 0 0 0 vdd trim_load
+
 .control
 set wr_singlescale
 set wr_vecnames
-save nout_p nout_n rout_p rout_n
-foreach c 16 0 1 15 31
+
+* LEG ADMITTANCES
+ac lin 1 850e6 850e6
+foreach leg b 0 1 2 3 4
+  let g_{$leg} = real(-i(vleg_{$leg}))
+  let b_{$leg} = imag(-i(vleg_{$leg}))
+end
+wrdata branch_legs.txt g_b b_b g_0 b_0 g_1 b_1 g_2 b_2 g_3 b_3 g_4 b_4
+destroy all
+
+* BRANCHES AT FOUR CODES
+save nout_p nout_n rout_p rout_n out_p out_n band_p band_n
+foreach c 16 0 1 31
   alterparam code=$c
   reset
   tran 10p 280n 0 10p
-  wrdata branch_c{$c}.txt v(nout_p) v(nout_n) v(rout_p) v(rout_n)
+  linearize nout_p nout_n rout_p rout_n out_p out_n band_p band_n
+  wrdata branch_c{$c}.txt v(nout_p) v(nout_n) v(rout_p) v(rout_n) v(out_p) v(out_n) v(band_p) v(band_n)
   destroy all
 end
 .endc

@@ -10,8 +10,8 @@ Xgm1 vdd vss vbp rf_p rf_n band_p band_n gm1
 Xtank_b vss vlo band_p band_n lo900_0 lo900_1 lo900_2 lo900_3 bp_tank cpath_w=65u cpath_l=65u fingers=4
 
 * NOTCH AND REFERENCE BRANCHES
-Xgm2n vdd vss vbp band_p band_n nin_p nin_n gm2
-Xgm2r vdd vss vbp band_p band_n rin_p rin_n gm2
+Xgm2n vdd vss vbp band_p band_n nin_p nin_n gm2n
+Xgm2r vdd vss vbp band_p band_n rin_p rin_n gm2r
 Xnotch vdd vss vlo lo850_0 lo850_1 lo850_2 lo850_3 trim0 trim1 trim2 trim3 trim4
 + nin_p nin_n notch_p notch_n rin_p rin_n ref_p ref_n notch_core
 

@@ -33,68 +33,68 @@ Xin3 nin_n g1 mn3 vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12
 Xon3 mn3 g1 nout_n vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * PATH CAPACITORS
-* 240 um square (86 pF) keeps |H(900)| 15 dB under the centre at code 31 and fast_hot. The
-* heavier trim load widens the tank, and 170 um left code 16 at 13.5 dB.
-Xcp0 mp0 vss cap_cmim w=240u l=240u
-Xcp1 mp1 vss cap_cmim w=240u l=240u
-Xcp2 mp2 vss cap_cmim w=240u l=240u
-Xcp3 mp3 vss cap_cmim w=240u l=240u
-Xcn0 mn0 vss cap_cmim w=240u l=240u
-Xcn1 mn1 vss cap_cmim w=240u l=240u
-Xcn2 mn2 vss cap_cmim w=240u l=240u
-Xcn3 mn3 vss cap_cmim w=240u l=240u
+* 250 um square (94 pF) keeps |H(900)| 15 dB under the centre at code 31 and fast_hot. The
+* heavier trim load widens the tank, and 240 um left code 31 at 14.98 dB there.
+Xcp0 mp0 vss cap_cmim w=250u l=250u
+Xcp1 mp1 vss cap_cmim w=250u l=250u
+Xcp2 mp2 vss cap_cmim w=250u l=250u
+Xcp3 mp3 vss cap_cmim w=250u l=250u
+Xcn0 mn0 vss cap_cmim w=250u l=250u
+Xcn1 mn1 vss cap_cmim w=250u l=250u
+Xcn2 mn2 vss cap_cmim w=250u l=250u
+Xcn3 mn3 vss cap_cmim w=250u l=250u
 
 * TRIM LOADS
-* The gm2 output seen through the tank, with the dda input, puts about 4.1 mS and 3.8 mS of
-* capacitive susceptance on nout (19 and 17 LSB) that no code moves. The base leg brings code 0
-* to about 47 LSB in all, which sets the span near 1.58 and the first step near 1.8%.
+* The tank and gm2n leave about 24 LSB of conductance on nout (LSB 1/3.5 kohm) and, with the
+* phase trim below, 14 LSB of capacitive susceptance that no code moves. With the 24 LSB base leg,
+* code 0 sits near 51 LSB, which sets the span near 1.58 and the first step near 1.8%.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 
+* NOTCH PHASE TRIM
+* The tank's own loss makes nout more conductive than the replica node, so with equal capacitance
+* V_n would lead V_r by about 3 degrees at code 16. The capacitor gives nout the replica's angle.
+Xcnp nout_p vss cap_cmim w=9.4u l=9.4u ; 134 fF, 3 LSB at 850 MHz
+Xcnn nout_n vss cap_cmim w=9.4u l=9.4u
+
 * REPLICA LOAD
 * One closed pair and three open pairs of the tank switches, the trim legs held at code 16.
-* The open dummies are 6 um, a fifth of a tank switch. In the tank the switch capacitance is
+* The open dummies are 2 um, a sixteenth of a tank switch. In the tank the switch capacitance is
 * recharged from one path's voltage to the next at every edge, which loads the node less than
 * the same capacitance held static, and full-size dummies left V_r lagging by 5 to 9 degrees.
 Xrcp rin_p vdd rmp vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 Xrdp rmp vdd rout_p vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-Xrip0 rin_p vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrop0 vss vss rout_p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrip1 rin_p vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrop1 vss vss rout_p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrip2 rin_p vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrop2 vss vss rout_p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xrip0 rin_p vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrop0 vss vss rout_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrip1 rin_p vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrop1 vss vss rout_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrip2 rin_p vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrop2 vss vss rout_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrcn rin_n vdd rmn vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 Xrdn rmn vdd rout_n vss sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-Xrin0 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xron0 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrin1 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xron1 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xrin2 rin_n vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xron2 vss vss rout_n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xrin0 rin_n vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xron0 vss vss rout_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrin1 rin_n vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xron1 vss vss rout_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrin2 rin_n vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xron2 vss vss rout_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrtp rout_p vss vdd vss vss vss vss vdd trim_load
 Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
-* The extra leg scales the reference down by the tank's centre loss, so k is near 1 at code 16.
-* Code up adds conductance at nout, so k falls as the code rises.
-Xrap rap vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 2 um per LSB, as in the trim legs
-Xrrp rout_p rap vss rppd w=24u l=16u ; 24 LSB
-Xran ran vdd vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-Xrrn rout_n ran vss rppd w=24u l=16u
 .ends notch_core
 
 * Binary legs over triode NMOS beside a base leg. Each leg is one rppd as wide as its weight in
 * 1 um units, since the kit's width offset is 6 nm and the weights hold to 0.6%.
 .subckt trim_load out vss on b0 b1 b2 b3 b4
-Xmb sb on vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u ; 2 um per LSB, as in the bits
-Xrb out sb vss rppd w=28u l=16u ; 28 LSB
-Xm0 s0 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.35 kohm, a twelfth of the LSB resistor
-Xr0 out s0 vss rppd w=1u l=16u ; LSB, 4.2 kohm
-Xm1 s1 b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xr1 out s1 vss rppd w=2u l=16u
-Xm2 s2 b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xr2 out s2 vss rppd w=4u l=16u
-Xm3 s3 b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-Xr3 out s3 vss rppd w=8u l=16u
-Xm4 s4 b4 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-Xr4 out s4 vss rppd w=16u l=16u
+Xmb sb on vss vss sg13_lv_nmos w=57.6u l=0.13u ng=24 as=11.66p ad=10.94p ps=72.12u pd=66.72u ; 2.4 um per LSB, as in the bits
+Xrb out sb vss rppd w=24u l=13.3u ; 24 LSB
+Xm0 s0 b0 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 0.29 kohm, a twelfth of the LSB resistor
+Xr0 out s0 vss rppd w=1u l=13.3u ; LSB, 3.5 kohm
+Xm1 s1 b1 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+Xr1 out s1 vss rppd w=2u l=13.3u
+Xm2 s2 b2 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u
+Xr2 out s2 vss rppd w=4u l=13.3u
+Xm3 s3 b3 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u
+Xr3 out s3 vss rppd w=8u l=13.3u
+Xm4 s4 b4 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 as=8.016p ad=7.296p ps=49.88u pd=44.48u
+Xr4 out s4 vss rppd w=16u l=13.3u
 .ends trim_load

@@ -102,3 +102,104 @@ Xco_n gout_n out_n cap_cmim w=58u l=58u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .ends gm2
+
+.subckt gm2r vdd vss vbp in_p in_n out_p out_n
+
+* HEADER BIAS
+* The header runs at a quarter of the vbp current density so that it saturates at about 0.15 V.
+* The inverters leave it 0.2 V at typical but less than 0.1 V at slow_cold.
+Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
+Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+
+* HEADER
+* The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
+Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
+Xcg gate vdd cap_cmim w=40u l=40u
+Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
+
+* P SIDE
+Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of five units
+Xri_p in_p vss vss rppd w=0.5u l=19u b=0
+Xup1 vdd_h vss gin_p gout_p gm_unit
+Xup2 vdd_h vss gin_p gout_p gm_unit
+Xup3 vdd_h vss gin_p gout_p gm_unit
+Xup4 vdd_h vss gin_p gout_p gm_unit
+Xup5 vdd_h vss gin_p gout_p gm_unit
+Xco_p gout_p out_p cap_cmim w=58u l=58u
+Xro_p out_p vss vss rppd w=0.5u l=19u b=0
+
+* N SIDE
+Xci_n in_n gin_n cap_cmim w=75u l=75u
+Xri_n in_n vss vss rppd w=0.5u l=19u b=0
+Xun1 vdd_h vss gin_n gout_n gm_unit
+Xun2 vdd_h vss gin_n gout_n gm_unit
+Xun3 vdd_h vss gin_n gout_n gm_unit
+Xun4 vdd_h vss gin_n gout_n gm_unit
+Xun5 vdd_h vss gin_n gout_n gm_unit
+Xco_n gout_n out_n cap_cmim w=58u l=58u
+Xro_n out_n vss vss rppd w=0.5u l=19u b=0
+
+.ends gm2r
+
+* Eight units against the reference group's five, so the notch branch pays the tank's centre loss
+* and the passband through the reference branch does not.
+.subckt gm2n vdd vss vbp in_p in_n out_p out_n
+
+* HEADER BIAS
+* The header runs at a quarter of the vbp current density so that it saturates at about 0.15 V.
+* The inverters leave it 0.2 V at typical but less than 0.1 V at slow_cold.
+Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
+Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+
+* HEADER
+* The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
+Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 16 pF of gates
+Xcg gate vdd cap_cmim w=40u l=40u
+Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xch vdd_h vss cap_cmim w=38u l=38u                        ; differential ground at RF, scaled with the current
+
+* P SIDE
+Xci_p in_p gin_p cap_cmim w=95u l=95u  ; 13.5 pF, large beside the gates of eight units
+Xri_p in_p vss vss rppd w=0.5u l=19u b=0
+Xup1 vdd_h vss gin_p gout_p gm_unit
+Xup2 vdd_h vss gin_p gout_p gm_unit
+Xup3 vdd_h vss gin_p gout_p gm_unit
+Xup4 vdd_h vss gin_p gout_p gm_unit
+Xup5 vdd_h vss gin_p gout_p gm_unit
+Xup6 vdd_h vss gin_p gout_p gm_unit
+Xup7 vdd_h vss gin_p gout_p gm_unit
+Xup8 vdd_h vss gin_p gout_p gm_unit
+Xco_p gout_p out_p cap_cmim w=73u l=73u
+Xro_p out_p vss vss rppd w=0.5u l=19u b=0
+
+* N SIDE
+Xci_n in_n gin_n cap_cmim w=95u l=95u
+Xri_n in_n vss vss rppd w=0.5u l=19u b=0
+Xun1 vdd_h vss gin_n gout_n gm_unit
+Xun2 vdd_h vss gin_n gout_n gm_unit
+Xun3 vdd_h vss gin_n gout_n gm_unit
+Xun4 vdd_h vss gin_n gout_n gm_unit
+Xun5 vdd_h vss gin_n gout_n gm_unit
+Xun6 vdd_h vss gin_n gout_n gm_unit
+Xun7 vdd_h vss gin_n gout_n gm_unit
+Xun8 vdd_h vss gin_n gout_n gm_unit
+Xco_n gout_n out_n cap_cmim w=73u l=73u
+Xro_n out_n vss vss rppd w=0.5u l=19u b=0
+
+.ends gm2n
