@@ -13,6 +13,9 @@ NOTCH, MAIN = 850e6, 900e6
 STOP = 280e-9
 CODES = range(32)
 LEGS = ["b", "0", "1", "2", "3", "4"]
+# Codes 0, 16 and 31 are simulated and fit the tank. Every other code is computed from that fit
+# and the leg admittances of the AC run. Code 1 is simulated as well, to check the fit where the
+# step is largest.
 FIT_CODES = (0, 16, 31)
 CHECK_CODE = 1
 PRINTED_CODES = (0, 16, 31)

@@ -54,8 +54,8 @@ Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 * NOTCH PHASE TRIM
 * The tank's own loss makes nout more conductive than the replica node, so with equal capacitance
 * V_n would lead V_r by about 3 degrees at code 16. The capacitor gives nout the replica's angle.
-Xcnp nout_p vss cap_cmim w=9.4u l=9.4u ; 134 fF, 3 LSB at 850 MHz
-Xcnn nout_n vss cap_cmim w=9.4u l=9.4u
+Xcnp nout_p vss cap_cmim w=9.15u l=9.15u ; 127 fF, 3 LSB at 850 MHz
+Xcnn nout_n vss cap_cmim w=9.15u l=9.15u
 
 * REPLICA LOAD
 * One closed pair and three open pairs of the tank switches, the trim legs held at code 16.
