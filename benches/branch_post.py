@@ -42,8 +42,9 @@ def branch_phasors(wave, start=STOP - WINDOW):
         found = spectrum.tones(wave, positive, negative, [NOTCH, MAIN], start, WINDOW)
         result[name] = {frequency: phasor(tone) for frequency, tone in found.items()}
     for frequency in (NOTCH, MAIN):
-        if result["reference"][frequency] == 0 or result["band"][frequency] == 0:
-            raise SpectrumError(f"the reference branch or the bandpass node has no {frequency / 1e6:.0f} MHz tone")
+        for name in ("notch", "reference", "band"):
+            if result[name][frequency] == 0:
+                raise SpectrumError(f"the {name} node has no {frequency / 1e6:.0f} MHz tone")
     return result
 
 
@@ -151,6 +152,7 @@ def figures(folder):
     result["fixed_g_lsb"] = fixed.real / lsb
     result["fixed_b_lsb"] = fixed.imag / lsb
     result["base_g_lsb"] = base.real / lsb
+    result["lsb_ms"] = lsb * 1e3
     return result
 
 

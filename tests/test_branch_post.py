@@ -84,6 +84,7 @@ def test_known_tank(tmp_path):
     assert found["fit_error_pct_c1"] == pytest.approx(0, abs=1e-4)
     assert found["fixed_g_lsb"] == pytest.approx(20, rel=1e-6)
     assert found["base_g_lsb"] == pytest.approx(28, rel=1e-6)
+    assert found["lsb_ms"] == pytest.approx(0.1, rel=1e-6)
     assert found["passband_db_c16"] == pytest.approx(12.041, abs=1e-3)
 
 
@@ -159,6 +160,12 @@ def test_garbled_legs_fail(tmp_path, text):
     write_bench(tmp_path)
     write_legs(tmp_path, text)
     with pytest.raises(SpectrumError):
+        branch_post.figures(tmp_path)
+
+
+def test_silent_notch_fails(tmp_path):
+    write_bench(tmp_path, {16: 0j})
+    with pytest.raises(SpectrumError, match="notch node has no 850 MHz tone"):
         branch_post.figures(tmp_path)
 
 
