@@ -44,34 +44,32 @@ XRl out_p out_n 0 rppd w=1u l=19.2u b=0
 Xdut vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4
 + nin_p nin_n nout_p nout_n rin_p rin_n rout_p rout_n notch_core
 
-* TRIM LEG PROBES
-* Loose copies of the trim load at 0 V DC, with the base leg alone and with one bit each, give the
-* admittance of every leg at 850 MHz. They are linear and time-invariant, so an AC run is valid here.
-Vleg_b leg_b 0 dc 0 ac 1
-Vleg_0 leg_0 0 dc 0 ac 1
-Vleg_1 leg_1 0 dc 0 ac 1
-Vleg_2 leg_2 0 dc 0 ac 1
-Vleg_3 leg_3 0 dc 0 ac 1
-Vleg_4 leg_4 0 dc 0 ac 1
-Xleg_b leg_b 0 vdd 0 0 0 0 0 trim_load
-Xleg_0 leg_0 0 vdd vdd 0 0 0 0 trim_load
-Xleg_1 leg_1 0 vdd 0 vdd 0 0 0 trim_load
-Xleg_2 leg_2 0 vdd 0 0 vdd 0 0 trim_load
-Xleg_3 leg_3 0 vdd 0 0 0 vdd 0 trim_load
-Xleg_4 leg_4 0 vdd 0 0 0 0 vdd trim_load
+* TRIM LEG PROBE
+* A loose copy of the trim load at 0 V DC gives the admittance of the base leg alone (leg 0) and
+* with one bit set (legs 1 to 5). It is linear and time-invariant, so an AC run is valid here.
+.param leg=0
+Vleg probe 0 dc 0 ac 1
+Vlb0 lb0 0 {(leg==1)*vdd}
+Vlb1 lb1 0 {(leg==2)*vdd}
+Vlb2 lb2 0 {(leg==3)*vdd}
+Vlb3 lb3 0 {(leg==4)*vdd}
+Vlb4 lb4 0 {(leg==5)*vdd}
+Xleg probe 0 vdd lb0 lb1 lb2 lb3 lb4 trim_load
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * LEG ADMITTANCES
-ac lin 1 850e6 850e6
-foreach leg b 0 1 2 3 4
-  let g_{$leg} = real(-i(vleg_{$leg}))
-  let b_{$leg} = imag(-i(vleg_{$leg}))
+foreach leg 0 1 2 3 4 5
+  alterparam leg=$leg
+  reset
+  ac lin 1 850e6 850e6
+  let g = real(-i(vleg))
+  let b = imag(-i(vleg))
+  wrdata branch_leg{$leg}.txt g b
+  destroy all
 end
-wrdata branch_legs.txt g_b b_b g_0 b_0 g_1 b_1 g_2 b_2 g_3 b_3 g_4 b_4
-destroy all
 
 * BRANCHES AT FOUR CODES
 save nout_p nout_n rout_p rout_n out_p out_n band_p band_n

@@ -12,7 +12,6 @@ from mounch.spectrum import SpectrumError
 NOTCH, MAIN = 850e6, 900e6
 STOP = 280e-9
 CODES = range(32)
-LEGS = ["b", "0", "1", "2", "3", "4"]
 # Codes 0, 16 and 31 are simulated and fit the tank. Every other code is computed from that fit
 # and the leg admittances of the AC run. Code 1 is simulated as well, to check the fit where the
 # step is largest.
@@ -48,28 +47,31 @@ def branch_phasors(wave, start=STOP - WINDOW):
     return result
 
 
-def load_legs(path):
-    """Admittance of the base leg (every bit off) and of each bit leg, from the AC run of the probes."""
+def load_leg(path):
+    """Admittance of one probe setting at 850 MHz, from its AC run."""
     path = Path(path)
     if not path.is_file():
         raise SpectrumError(f"{path}: no leg admittance file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    names = [f"{part}_{leg}" for leg in LEGS for part in ("g", "b")]
-    if len(lines) != 2 or lines[0] != ["frequency", *names]:
-        raise SpectrumError(f"{path}: expected a header 'frequency {' '.join(names)}' and one row")
+    if len(lines) != 2 or lines[0] != ["frequency", "g", "b"]:
+        raise SpectrumError(f"{path}: expected a header 'frequency g b' and one row")
     try:
         values = [float(value) for value in lines[1]]
     except ValueError as error:
         raise SpectrumError(f"{path}: a value is not a number ({error})") from None
-    if len(values) != len(names) + 1 or not all(math.isfinite(value) for value in values):
-        raise SpectrumError(f"{path}: the row does not hold {len(names) + 1} finite values")
+    if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        raise SpectrumError(f"{path}: the row does not hold three finite values")
     if abs(values[0] - NOTCH) > 1:
         raise SpectrumError(f"{path}: the AC run is at {values[0]:.6g} Hz, not {NOTCH:.6g} Hz")
-    admittance = {leg: complex(values[1 + 2 * index], values[2 + 2 * index]) for index, leg in enumerate(LEGS)}
-    base = admittance["b"]
-    bits = [admittance[str(bit)] - base for bit in range(5)]
+    return complex(values[1], values[2])
+
+
+def load_legs(folder):
+    """Admittance of the base leg (every bit off) and what each bit adds to it."""
+    base = load_leg(Path(folder) / "branch_leg0.txt")
+    bits = [load_leg(Path(folder) / f"branch_leg{bit + 1}.txt") - base for bit in range(5)]
     if base.real <= 0 or any(bit.real <= 0 for bit in bits):
-        raise SpectrumError(f"{path}: a leg has no conductance")
+        raise SpectrumError(f"{folder}: a leg has no conductance")
     return base, bits
 
 
@@ -107,7 +109,7 @@ def best_code(ratios):
 
 def figures(folder):
     folder = Path(folder)
-    base, bits = load_legs(folder / "branch_legs.txt")
+    base, bits = load_legs(folder)
     admittance = {code: load_admittance(base, bits, code) for code in CODES}
 
     simulated = {}

@@ -31,12 +31,10 @@ def cosine(amplitude, frequency, phase_rad):
     return lambda time: amplitude * np.cos(2 * np.pi * frequency * time + phase_rad)
 
 
-def write_legs(folder, text=None):
-    if text is None:
-        names = " ".join(f"g_{leg} b_{leg}" for leg in branch_post.LEGS)
-        values = [28 * LSB, 0.0] + [value for bit in range(5) for value in ((28 + 2 ** bit) * LSB, 0.0)]
-        text = f"frequency {names}\n8.5e8 " + " ".join(f"{value:.12e}" for value in values) + "\n"
-    (folder / "branch_legs.txt").write_text(text)
+def write_legs(folder):
+    values = [28 * LSB] + [(28 + 2 ** bit) * LSB for bit in range(5)]
+    for leg, conductance in enumerate(values):
+        (folder / f"branch_leg{leg}.txt").write_text(f"frequency g b\n8.5e8 {conductance:.12e} 0.0\n")
 
 
 def write_branch(folder, code, ratio, stop=branch_post.STOP):
@@ -151,15 +149,30 @@ def test_short_transient_fails(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "",
-    "frequency g_b b_b\n8.5e8 1e-3 0\n",
-    "frequency " + " ".join(f"g_{leg} b_{leg}" for leg in "b01234") + "\n8.5e8" + " 1e-3 nan" * 6 + "\n",
-    "frequency " + " ".join(f"g_{leg} b_{leg}" for leg in "b01234") + "\n8.5e8" + " 1e-3 x" * 6 + "\n",
-    "frequency " + " ".join(f"g_{leg} b_{leg}" for leg in "b01234") + "\n9.0e8" + " 1e-3 0" * 6 + "\n",
+    "frequency g\n8.5e8 1e-3\n",
+    "frequency g b\n8.5e8 1e-3 nan\n",
+    "frequency g b\n8.5e8 1e-3 x\n",
+    "frequency g b\n8.5e8 1e-3 0\n8.5e8 1e-3 0\n",
+    "frequency g b\n9.0e8 1e-3 0\n",
 ])
-def test_garbled_legs_fail(tmp_path, text):
+def test_garbled_leg_fails(tmp_path, text):
     write_bench(tmp_path)
-    write_legs(tmp_path, text)
+    (tmp_path / "branch_leg3.txt").write_text(text)
     with pytest.raises(SpectrumError):
+        branch_post.figures(tmp_path)
+
+
+def test_missing_leg_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "branch_leg5.txt").unlink()
+    with pytest.raises(SpectrumError, match="no leg admittance file"):
+        branch_post.figures(tmp_path)
+
+
+def test_bit_without_conductance_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "branch_leg2.txt").write_text(f"frequency g b\n8.5e8 {27 * LSB:.12e} 0.0\n")
+    with pytest.raises(SpectrumError, match="no conductance"):
         branch_post.figures(tmp_path)
 
 
