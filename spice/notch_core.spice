@@ -52,9 +52,9 @@ Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 
 * NOTCH PHASE TRIM
-* The tank's own loss makes nout more conductive than the replica node, so with equal capacitance
-* V_n would lead V_r by about 3 degrees at code 16. The capacitor gives nout the replica's angle.
-Xcnp nout_p vss cap_cmim w=9.15u l=9.15u ; 127 fF, 3 LSB at 850 MHz
+* gm2n's output conductance seen through the tank, and the tank's loss, make nout more conductive
+* than the replica node, so with no capacitor V_n leads V_r by about 3 degrees at code 16.
+Xcnp nout_p vss cap_cmim w=9.15u l=9.15u ; 127 fF, about 2.6 LSB at 850 MHz
 Xcnn nout_n vss cap_cmim w=9.15u l=9.15u
 
 * REPLICA LOAD
