@@ -108,6 +108,35 @@ corner named.
   move with the code, so the step is the unit conductance over the fixed plus base conductance. A
   smaller base leg and unit gave a span of 1.58.
 
+## Notch core, second round
+
+- **Replica phase after the scaling leg went.** Without the 24 LSB leg and with an eight-unit gm2n,
+  V_n led V_r by 3.3 degrees at code 16 (typical), because the replica node kept its capacitance but lost
+  a third of its conductance while nout keeps about 6 mS of fixed conductance. A 127 fF cap_cmim on each
+  nout restores the angle. Shrinking the open dummies from 6 um to 2 um gained under 0.3 degrees.
+- **k held down by gm2n's output conductance.** From five to eight units the current into nout rose from
+  17.4 to 26.5 mS, but the fixed conductance at nout also rose, from 4.45 to 5.54 mS, so k(16) read 0.969
+  at typical with a gm2n whose 13.5 pF input coupling gave 1.40 times gm2r.
+- **Span after the change.** With the old trim load the span fell to 1.507. A 3.5 kohm LSB over a 24 LSB
+  base restores 1.578 to 1.599 over the corners, with the largest step 1.80 to 1.89% at code 0 to 1.
+- **Tank widened again.** 240 um path capacitors left code 31 only 14.98 dB under the centre at fast_hot.
+  250 um square (94 pF) gives 15.71 dB.
+- **Bandpass node loaded by gm2n.** The three units added to gm2n cost about 1.5 dB through their gate
+  capacitance on tank B's 250 ohm node, so dropping the scaling leg raised the chain gain only from 12.37
+  to 13.12 dB at typical (supply bench, code 16), against 14.65 dB with a five-unit gm2n.
+- **Phase spread over the corners.** The notch branch's source current shifts -5.9 and +2.7 degrees at
+  slow_cold and fast_hot, against -3.8 and +1.8 for the replica's (AC run), which leaves 2.5 degrees across
+  the corners at code 16.
+- **Drift over the code (open).** From code 0 to 31 the phase moves 8.1 / 8.9 / 7.7 degrees at typical /
+  slow_cold / fast_hot. Capacitors across the bit resistors cannot flatten it while keeping the code-16
+  match: flat drift needs the replica's fixed part at nout's angle, and the replica's fixed part sits at 60
+  to 75 degrees, so matching it would need conductance at the replica node, which is the scaling just
+  removed.
+- **Branch bench too long for every code.** Five codes of 280 ns took about 10 CPU minutes a corner. The
+  bench now simulates codes 0, 1, 16 and 31, measures each trim leg's admittance in six AC runs, and
+  computes the other codes from a fit of the tank as a source at nout. Code 1 checks the fit, and the post
+  fails if it misses by more than 0.5% or 0.5 degrees (it missed by at most 0.006% and 0.002 degrees).
+
 ## Calibration path and logic
 
 - **Verilator library name.** `ngspice vlnggen` names its library after a .v source, so a .sv source
