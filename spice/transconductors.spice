@@ -77,18 +77,16 @@ Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of five units
+Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of four units
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
 Xup3 vdd_h vss gin_p gout_p gm_unit
 Xup4 vdd_h vss gin_p gout_p gm_unit
-Xup5 vdd_h vss gin_p gout_p gm_unit
 Xco_p gout_p out_p cap_cmim w=58u l=58u
 Xro_p out_p vss vss rppd w=0.5u l=19u b=0
 
@@ -99,7 +97,6 @@ Xun1 vdd_h vss gin_n gout_n gm_unit
 Xun2 vdd_h vss gin_n gout_n gm_unit
 Xun3 vdd_h vss gin_n gout_n gm_unit
 Xun4 vdd_h vss gin_n gout_n gm_unit
-Xun5 vdd_h vss gin_n gout_n gm_unit
 Xco_n gout_n out_n cap_cmim w=58u l=58u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
@@ -125,13 +122,11 @@ Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8
 Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=150u l=150u  ; 33 pF, since with 16.5 pF the gate divider of eight units held gm2n to 1.4 times gm2r
+Xci_p in_p gin_p cap_cmim w=130u l=130u  ; 25 pF, since with 16.5 pF the gate divider of eight units held gm2n to 1.4 times gm2r
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
@@ -139,13 +134,11 @@ Xup3 vdd_h vss gin_p gout_p gm_unit
 Xup4 vdd_h vss gin_p gout_p gm_unit
 Xup5 vdd_h vss gin_p gout_p gm_unit
 Xup6 vdd_h vss gin_p gout_p gm_unit
-Xup7 vdd_h vss gin_p gout_p gm_unit
-Xup8 vdd_h vss gin_p gout_p gm_unit
 Xco_p gout_p out_p cap_cmim w=73u l=73u
 Xro_p out_p vss vss rppd w=0.5u l=19u b=0
 
 * N SIDE
-Xci_n in_n gin_n cap_cmim w=150u l=150u
+Xci_n in_n gin_n cap_cmim w=130u l=130u
 Xri_n in_n vss vss rppd w=0.5u l=19u b=0
 Xun1 vdd_h vss gin_n gout_n gm_unit
 Xun2 vdd_h vss gin_n gout_n gm_unit
@@ -153,8 +146,6 @@ Xun3 vdd_h vss gin_n gout_n gm_unit
 Xun4 vdd_h vss gin_n gout_n gm_unit
 Xun5 vdd_h vss gin_n gout_n gm_unit
 Xun6 vdd_h vss gin_n gout_n gm_unit
-Xun7 vdd_h vss gin_n gout_n gm_unit
-Xun8 vdd_h vss gin_n gout_n gm_unit
 Xco_n gout_n out_n cap_cmim w=73u l=73u
 Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
