@@ -45,17 +45,18 @@ Xcn2 mn2 vss cap_cmim w=250u l=250u
 Xcn3 mn3 vss cap_cmim w=250u l=250u
 
 * TRIM LOADS
-* The tank and gm2n leave about 24 LSB of conductance on nout (LSB 1/3.5 kohm) and, with the
-* phase trim below, 14 LSB of capacitive susceptance that no code moves. With the 24 LSB base leg,
-* code 0 sits near 51 LSB, which sets the span near 1.58 and the first step near 1.8%.
+* The tank and gm2n leave about 21 LSB of conductance on nout (LSB 1/3.5 kohm) and, with the
+* phase trim below, 13 LSB of capacitive susceptance that no code moves. With the 26 LSB base leg,
+* code 0 sits near 49 LSB, which sets the span near 1.60 and the first step near 1.9%. A 24 LSB
+* leg left the first step at 2.02% at fast_hot, because six gm2n units load nout less than eight.
 Xtp nout_p vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 Xtn nout_n vss vdd trim0 trim1 trim2 trim3 trim4 trim_load
 
 * NOTCH PHASE TRIM
 * gm2n's output conductance seen through the tank, and the tank's loss, make nout more conductive
 * than the replica node, so with no capacitor V_n leads V_r by about 3 degrees at code 16.
-Xcnp nout_p vss cap_cmim w=9.15u l=9.15u ; 127 fF, about 2.6 LSB at 850 MHz
-Xcnn nout_n vss cap_cmim w=9.15u l=9.15u
+Xcnp nout_p vss cap_cmim w=8.1u l=8.1u ; 100 fF, about 2 LSB at 850 MHz
+Xcnn nout_n vss cap_cmim w=8.1u l=8.1u
 
 * REPLICA LOAD
 * One closed pair and three open pairs of the tank switches, the trim legs held at code 16.
@@ -85,8 +86,8 @@ Xrtn rout_n vss vdd vss vss vss vss vdd trim_load
 * Binary legs over triode NMOS beside a base leg. Each leg is one rppd as wide as its weight in
 * 1 um units, since the kit's width offset is 6 nm and the weights hold to 0.6%.
 .subckt trim_load out vss on b0 b1 b2 b3 b4
-Xmb sb on vss vss sg13_lv_nmos w=57.6u l=0.13u ng=24 as=11.66p ad=10.94p ps=72.12u pd=66.72u ; 2.4 um per LSB, as in the bits
-Xrb out sb vss rppd w=24u l=13.3u ; 24 LSB
+Xmb sb on vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 as=12.58p ad=11.86p ps=77.68u pd=72.28u ; 2.4 um per LSB, as in the bits
+Xrb out sb vss rppd w=26u l=13.3u ; 26 LSB
 Xm0 s0 b0 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 0.29 kohm, a twelfth of the LSB resistor
 Xr0 out s0 vss rppd w=1u l=13.3u ; LSB, 3.5 kohm
 Xm1 s1 b1 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u

@@ -126,7 +126,7 @@ Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground 
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=130u l=130u  ; 25 pF, since with 16.5 pF the gate divider of eight units held gm2n to 1.4 times gm2r
+Xci_p in_p gin_p cap_cmim w=130u l=130u  ; 25 pF, about 4 pF a unit, since 2 pF a unit left the gate divider lossy
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
 Xup1 vdd_h vss gin_p gout_p gm_unit
 Xup2 vdd_h vss gin_p gout_p gm_unit
