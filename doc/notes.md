@@ -137,6 +137,22 @@ corner named.
   computes the other codes from a fit of the tank as a source at nout. Code 1 checks the fit, and the post
   fails if it misses by more than 0.5% or 0.5 degrees (it missed by at most 0.006% and 0.002 degrees).
 
+- **Eight gm2n units cost passband gain.** The gates of an eight-unit gm2n load tank B's 250 ohm node.
+  A 4/6 split (gm2r four units, gm2n six, ratio 1.5, ten units of gate load in all as in the first
+  circuit) gave 13.19 dB at typical against 12.74 dB for 5/8 on the same netlists (supply bench, code
+  16). It also saves 1.9 mW, and the best code moved from 21 to 17 at typical.
+- **The first trim step grew when gm2n shrank.** Six gm2n units put less output conductance on nout
+  (fixed G from 23.6 to 21 LSB), so the code-0 admittance fell and the 0-to-1 step reached 2.02% at
+  fast_hot. The base leg went from 24 to 26 LSB in both the trim and the replica loads, which gives
+  1.97% at fast_hot and a span of 1.60. This cost about 0.3 dB of passband at typical (12.88 dB).
+- **The phase trim capacitor follows gm2n's output conductance.** With six units and 127 fF, V_n
+  lagged V_r at the best code by 1.45 degrees at slow_cold and led it by 0.65 at fast_hot. 100 fF
+  centres the two corners at -1.02 and +0.71 degrees.
+- **Passband short of 15 dB (open).** With the scaling leg gone and the 4/6 split the chain reads
+  12.88 dB at typical without the pilot. Every gm2 unit on tank B's node costs about half a dB through
+  its gate capacitance, so the remaining levers are the amplifier's gain and the reference branch's
+  load, which both move the trim centring and the phase match.
+
 ## Calibration path and logic
 
 - **Verilator library name.** `ngspice vlnggen` names its library after a .v source, so a .sv source
