@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
-.PHONY: all deps cosim test whole cpu-rate clean
+.PHONY: all deps cosim test whole cpu-rate review review-r5 review-r7 desense clean
 
 all: cosim
 
@@ -19,9 +19,23 @@ test: deps cosim
 whole: deps cosim
 	signoff sim $(CONFIG) whole --corner typical
 
-# CPU seconds per simulated ns of the power bench (0.15 us of the whole IP)
-cpu-rate: deps
-	$(PYTHON) benches/cpu_rate.py $(CONFIG) power 150
+# CPU seconds per simulated ns of the power bench (0.15 us of the whole IP) and the whole bench
+cpu-rate: deps cosim
+	$(PYTHON) benches/cpu_rate.py $(CONFIG) build/cpu_rate power:150 whole
+
+# Review runs outside CI, at the three corners: the detector minimum against the residue minimum
+# (review finding R5), the first hold after a cold start against a settled one (R7), and the blocker
+# level that desensitises the passband by 1 dB
+review: review-r5 review-r7 desense
+
+review-r5: deps cosim
+	signoff sim $(CONFIG) review_r5 --corner typical,slow_cold,fast_hot -j 3 --out build/review_r5
+
+review-r7: deps cosim
+	signoff sim $(CONFIG) review_r7 --corner typical,slow_cold,fast_hot -j 3 --out build/review_r7
+
+desense: deps
+	signoff sim $(CONFIG) desense --corner typical,slow_cold,fast_hot -j 3 --out build/desense
 
 clean:
 	rm -rf build

@@ -1,6 +1,11 @@
-Envelope and comparator deciding between residues one and two trim steps apart
+Envelope and comparator deciding between the residues of the best code and one and two steps away
 
 .param tclk=17.7778n frame={32*tclk} start=150n edge=80p
+
+* RESIDUES PER SIDE AT THE CALIBRATION PILOT
+* The whole bench's estimate at typical with the -21 dBm pilot: the best code, its nearer neighbour
+* one step away, and two steps away.
+.param best=1.07m one=1.29m two=1.82m
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -8,19 +13,19 @@ Xbias vdd 0 vbp vbn vlo bias
 
 * RESIDUE SOURCE
 * An 850 MHz tone per side through 300 ohm, its amplitude stepped per frame.
-* Hold A sees the first value and hold B the second (mV per side).
-*   frame   1     2     3     4     5     6     7     8
-*   A      12.0  12.5  12.0  13.0  12.5  13.0  24.0  12.0
-*   B      12.5  12.0  13.0  12.0  13.0  12.5  12.0  12.0
-* Frame 7 steps the residue down by a factor of two when the code changes,
+* Hold A sees the first value and hold B the second.
+*   frame   1     2     3     4     5     6     7       8
+*   A      best  one   best  two   one   two   4*two   best
+*   B      one   best  two   best  two   one   best    best
+* Frame 7 steps the residue down by far more than a step when the code changes,
 * and frame 8 holds the same residue long settled on both holds.
 Vamp amp 0 pwl(
-+ 0.000n 12m 363.333n 12m 364.333n 12.5m 717.889n 12.5m 718.889n 12.5m 932.222n 12.5m
-+ 933.222n 12m 1286.778n 12m 1287.778n 12m 1501.111n 12m 1502.111n 13m 1855.667n 13m
-+ 1856.667n 13m 2070.000n 13m 2071.000n 12m 2424.556n 12m 2425.556n 12.5m 2638.889n 12.5m
-+ 2639.889n 13m 2993.444n 13m 2994.444n 13m 3207.778n 13m 3208.778n 12.5m 3562.333n 12.5m
-+ 3563.333n 24m 3776.667n 24m 3777.667n 12m 4131.222n 12m 4132.222n 12m 4345.556n 12m
-+ 4346.556n 12m 4700.111n 12m)
++ 0.000n {best} 363.333n {best} 364.333n {one} 717.889n {one} 718.889n {one} 932.222n {one}
++ 933.222n {best} 1286.778n {best} 1287.778n {best} 1501.111n {best} 1502.111n {two} 1855.667n {two}
++ 1856.667n {two} 2070.000n {two} 2071.000n {best} 2424.556n {best} 2425.556n {one} 2638.889n {one}
++ 2639.889n {two} 2993.444n {two} 2994.444n {two} 3207.778n {two} 3208.778n {one} 3562.333n {one}
++ 3563.333n {4*two} 3776.667n {4*two} 3777.667n {best} 4131.222n {best} 4132.222n {best} 4345.556n {best}
++ 4346.556n {best} 4700.111n {best})
 Bp src_p 0 v = {vdd/2} + v(amp)*sin(2*pi*850e6*time)
 Bn src_n 0 v = {vdd/2} - v(amp)*sin(2*pi*850e6*time)
 Rp src_p in_p 300
@@ -89,14 +94,14 @@ while i < 7
   if right eq 0
     let wrong = wrong + 1
   end
+  if i lt 2
+    if margin lt one_step
+      let one_step = margin
+    end
+  end
   if i eq 2 or i eq 3
     if margin lt two_step
       let two_step = margin
-    end
-  end
-  if i lt 2 or i eq 4 or i eq 5
-    if margin lt one_step
-      let one_step = margin
     end
   end
   echo frame $&i first $&first second $&second held difference $&margin mV right $&right
@@ -112,8 +117,8 @@ meas tran settled_a find v(hold_a) at=$&t_tie
 let settle_error = abs(stepped_b - settled_b)*1e3
 let hold_mismatch = (settled_a - settled_b)*1e3
 echo "decisions_wrong = $&wrong"
-echo "margin_half_mv_apart_mv = $&one_step"
-echo "margin_one_mv_apart_mv = $&two_step"
+echo "margin_one_step_mv = $&one_step"
+echo "margin_two_steps_mv = $&two_step"
 echo "settle_error_mv = $&settle_error"
 echo "hold_mismatch_mv = $&hold_mismatch"
 .endc

@@ -1,242 +1,317 @@
-"""Whole Mounch circuit at one corner: a short trim estimate, then the calibration logic through d_cosim
-from a preset code, then the 900 MHz tone beside the pilot. Run by signoff as a command bench."""
-
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "common"))
 
+import deck  # noqa: E402
+from deck import BenchError  # noqa: E402
 from mounch import figures, spectrum  # noqa: E402
 
-PILOT_EMF = 0.283          # -10 dBm available into 100 ohm differential, as a peak differential EMF
+# LEVELS
+# Set for a linear chain. At -21 dBm the passband gain falls 0.1 to 0.2 dB (desense bench), and the
+# detector's one-step margin at typical is under a millivolt, short of the comparator's offset.
+PILOT_DBM = -21.0
 TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
+
+# TRIM ESTIMATE
+# The chain first warms up at the logic's reset code, since the notch tank takes about seven time
+# constants to start and a cold code misplaces the fit by up to a code at slow_cold. Each measured
+# code then settles from the one before.
+WARMUP_CODE = 16
+WARMUP = {"typical": 140e-9, "slow_cold": 180e-9, "fast_hot": 120e-9}
 ESTIMATE_CODES = (12, 20)
-ESTIMATE_STOP = 100e-9     # settle, then a 40 ns window (34 cycles of 850 MHz)
-BRANCH_DRIVE = 0.1         # 850 MHz per side at the bandpass node, near the pilot's level there
-ESTIMATE_WINDOW = 40e-9
-# The preset lies three steps off the estimate, below it at typical and slow_cold and above it at
-# fast_hot, and the logic must move one step towards it. From below the first trial (c + 1) wins
-# after 33 clock cycles; from above it loses and c - 1 wins after 49.
-PRESET_OFFSET = {"typical": -3, "slow_cold": -3, "fast_hot": 3}
-RESET_RELEASE = 40e-9
-DECISION_CYCLES = {-3: 33, 3: 49}
-TONE_SETTLE = 60e-9
-MARGIN = 30e-9
-STEP = 10e-12
+CODE_SETTLE = 80e-9
+WINDOW = 20e-9             # 850 and 900 MHz are whole bins of 20 ns, as are their LO products
+
+# CALIBRATION FROM THE PRESET
+# The preset lies one step from the estimated best, below it or above it by corner. From below the
+# first trial wins and the logic is done 32 cycles after the preset edge; from above it loses and
+# the down trial wins after 48.
+PRESET_SIDE = {"typical": -1, "slow_cold": 1, "fast_hot": -1}
 CLOCK_PERIOD = 1 / 56.25e6
+SETTLE_CYCLES = 12         # W0 of the bench's build of the search
+LONGEST_PATH_CYCLES = 48
+
+# WINDOWS AFTER DONE (time since done)
+# The tone starts at done. Its 900 MHz part through the notch path settles with the notch tank's
+# time constant (21, 26 and 34 ns at fast_hot, typical and slow_cold) and moves the gain by up to
+# 18% until it has, so the gain window waits 3.5 time constants. The pilot then leaves with a
+# raised-cosine ramp, slow enough that the notch tank's own 850 MHz response stays out of the
+# 900 MHz bin.
+TONE_SETTLE = {"typical": 90e-9, "slow_cold": 120e-9, "fast_hot": 75e-9}
+PILOT_RAMP = 30e-9
+CLEAN_SETTLE = 10e-9
+
+STEP = 10e-12
+GRID = 5e-12
+PAIRS = {"notch": ("xdut.notch_p", "xdut.notch_n"), "reference": ("xdut.ref_p", "xdut.ref_n"),
+         "output": ("out_p", "out_n")}
 
 
-class BenchError(Exception):
-    pass
+def pilot_lines(emf, gate="1"):
+    return [f"Bpilot_p emf_p tone_p v = {gate}*{emf / 2:.6g}*sin(2*pi*850e6*time)",
+            f"Bpilot_n emf_n tone_n v = -{gate}*{emf / 2:.6g}*sin(2*pi*850e6*time)"]
 
 
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd")}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; signoff runs this bench") from None
+def edge(index):
+    """Time of the logic's rising clock edge number index."""
+    return (index + 0.5) * CLOCK_PERIOD
 
 
-def chip_lines():
-    """The IP, its drivers and the LNA load, as deck lines that follow the header and the cells."""
-    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return [
-        f".include {cells}",
-        f".include {ROOT}/spice/transconductors.spice",
-        f".include {ROOT}/spice/mounch.spice",
-        f".include {ROOT}/benches/common/chip_drive.spice",
-        "Vdd vdd 0 {vdd}",
-        "Rs_p emf_p rf_p 50",
-        "Rs_n emf_n rf_n 50",
-        "Xdrive vdd 0 lo900_0 lo900_1 lo900_2 lo900_3 lo850_0 lo850_1 lo850_2 lo850_3 out_p out_n chip_drive",
-    ]
-
-
-DUT = ("Xdut vdd 0 rf_p rf_n out_p out_n lo900_0 lo900_1 lo900_2 lo900_3 lo850_0 lo850_1 lo850_2 lo850_3 "
-       "trim0 trim1 trim2 trim3 trim4 cal_en sample_a sample_b strobe swap cmp mounch")
-
-
-def run(name, lines, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([f"Mounch whole bench: {name}", *lines, ".end", ""]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-        raise BenchError(f"ngspice failed in {name}; see {log}")
-    return text
+def first_edge_after(moment):
+    return math.ceil(moment / CLOCK_PERIOD - 0.5)
 
 
 # TRIM ESTIMATE
 
+def estimate_plan(corner):
+    """The clock edge that loads each estimate code and the start of its window, counted from a reset at
+    time zero. Every load comes before the search's settle wait runs out, so it never starts a trial."""
+    warmup = WARMUP.get(corner, max(WARMUP.values()))
+    plan, moment, previous = [], warmup, 0
+    for code in ESTIMATE_CODES:
+        load = first_edge_after(moment)
+        if load - previous >= SETTLE_CYCLES:
+            raise BenchError(f"code {code} would load {load - previous} cycles after the last, past the settle wait")
+        window = round((edge(load) + 1e-9 + CODE_SETTLE) / GRID) * GRID
+        plan.append((code, load, window))
+        moment, previous = window + WINDOW, load
+    return plan, moment
+
+
+def fit_windows(wave, plan):
+    """The trim fit from the estimate windows, the reference branch's mean phasor and its drift between them."""
+    found = {code: figures.pilot_phasors(wave, window, WINDOW, PAIRS) for code, _, window in plan}
+    references = [values["reference"] for values in found.values()]
+    fitted = figures.fit_trim({code: (values["notch"] / values["reference"], values["output"] / values["reference"])
+                               for code, values in found.items()})
+    return fitted, sum(references) / len(references), abs(references[-1] / references[0] - 1)
+
+
 def estimate(env, folder):
-    """Complex 850 MHz residue at the amplifier output for two codes of one short branch run, and the code
-    where the straight line through them comes closest to zero. Only the branches, the amplifier and its
-    load are simulated, since the null does not depend on the bandpass ahead of them."""
-    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {cells}",
-             f".include {ROOT}/spice/transconductors.spice", f".include {ROOT}/benches/common/chip_drive.spice",
-             "Vdd vdd 0 {vdd}", "Vdrive vdd vdd_drive 0",
-             "Xlo850 vdd_drive 0 lo0 lo1 lo2 lo3 lo_drive period={1/850e6}",
-             "Xbias vdd 0 vbp vbn vlo bias",
-             f"Vsp emf_p 0 sin(0 {BRANCH_DRIVE} 850e6)", f"Vsn emf_n 0 sin(0 {-BRANCH_DRIVE} 850e6)",
-             "Rbp emf_p band_p 250", "Rbn emf_n band_n 250",
-             "Xgm2n vdd 0 vbp band_p band_n nin_p nin_n gm2",
-             "Xgm2r vdd 0 vbp band_p band_n rin_p rin_n gm2",
-             "Xnotch vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4 nin_p nin_n notch_p notch_n "
-             "rin_p rin_n ref_p ref_n notch_core",
-             "Xdda vdd 0 vbp ref_p ref_n notch_p notch_n out_p out_n dda",
-             "XCp out_p 0 cap_cmim w=12.85u l=12.85u", "XCn out_n 0 cap_cmim w=12.85u l=12.85u",
-             "XRl out_p out_n 0 rppd w=1u l=19.2u b=0",
-             f".param trimcode={ESTIMATE_CODES[0]}",
-             "Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code={trimcode}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out_p) v(out_n) v(emf_p) v(emf_n)"]
-    for code in ESTIMATE_CODES:
-        lines += [f"alterparam trimcode={code}", "reset", f"tran 5p {ESTIMATE_STOP} 0 {STEP}",
-                  "linearize v(out_p) v(out_n) v(emf_p) v(emf_n)", f"wrdata estimate_{code}.txt v(out_p) v(out_n) v(emf_p) v(emf_n)"]
-    lines += [".endc"]
-    run("estimate", lines, folder)
-    residues = {}
-    start = ESTIMATE_STOP - ESTIMATE_WINDOW
-    for code in ESTIMATE_CODES:
-        wave = spectrum.load(folder / f"estimate_{code}.txt")
-        out = spectrum.tones(wave, "out_p", "out_n", [850e6], start, ESTIMATE_WINDOW)[850e6]
-        emf = spectrum.tones(wave, "emf_p", "emf_n", [850e6], start, ESTIMATE_WINDOW)[850e6]
-        ratio, angle = out.amplitude / emf.amplitude, math.radians(out.phase_deg - emf.phase_deg)
-        residues[code] = complex(ratio * math.cos(angle), ratio * math.sin(angle))
-    low, high = ESTIMATE_CODES
-    slope = (residues[high] - residues[low]) / (high - low)
-    if abs(slope) == 0:
-        raise BenchError("the residue does not move with the code")
-    best = low - (residues[low] * slope.conjugate()).real / abs(slope) ** 2
-    return best, residues
+    """The estimate as a run of its own, on the chain without the detector and comparator, since the null
+    does not depend on the amplifier's load. The review benches use it; the whole bench estimates inside
+    its calibration run."""
+    plan, stop = estimate_plan(env["corner"])
+    segments = [(0.0, WARMUP_CODE), *((edge(load) + 1e-9, code) for code, load, _ in plan)]
+    nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"
+    chain = deck.chain_without(["Xenvelope", "Xcomparator"], folder)
+    lines = [*deck.chip_lines(env), f".include {chain}", *pilot_lines(figures.emf_of_dbm(PILOT_DBM)),
+             "Vtone_p tone_p 0 0", "Vtone_n tone_n 0 0",
+             deck.DUT.replace("cal_en sample_a sample_b strobe swap cmp mounch", f"0 0 0 0 0 0 {chain.stem}"),
+             *deck.stepped_code(segments, float(env["vdd"])),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
+             f"tran {GRID} {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata estimate.txt {nodes}", ".endc"]
+    deck.run("estimate", lines, folder)
+    return (*fit_windows(deck.load(folder, "estimate.txt"), plan), stop)
 
 
-# CALIBRATION FROM A PRESET, THEN THE 900 MHZ TONE
+# CALIBRATION RUN
 
-def logic_lines(preset):
-    """cal_search through d_cosim, bridged with real edges, its outputs through kit buffers."""
-    bits = [(preset >> index) & 1 for index in range(5)]
-    lines = [
-        f"Vclk clk_src 0 pulse(0 {{vdd}} 20n 80p 80p {CLOCK_PERIOD / 2 - 80e-12:.6g} {CLOCK_PERIOD:.6g})",
-        "Xclk clk_a clk_src vdd_logic 0 sg13g2_buf_1",
-        "Vlogic vdd vdd_logic 0",
-        f"Vrst rst_a 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 80e-12:.6g} {{vdd}})",
-        "Vstart start_a 0 0",
-        "Vpreset preset_a 0 {vdd}",
-        *(f"Vp{index} p{index}_a 0 {{{bit}*vdd}}" for index, bit in enumerate(bits)),
-        "Xcmpbuf cmp_a cmp vdd_logic 0 sg13g2_buf_1",
-        "Abridge_in [clk_a rst_a start_a cmp_a preset_a p4_a p3_a p2_a p1_a p0_a]",
-        "+ [clk rst_n start cmp_d preset_en pc4 pc3 pc2 pc1 pc0] to_logic",
-        ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
-        "Alogic [clk rst_n start cmp_d preset_en pc4 pc3 pc2 pc1 pc0]",
-        "+ [t4 t3 t2 t1 t0 sa sb st sw ce dn] search",
-        '.model search d_cosim simulation="./cal_search_w12.so"',
-        "Abridge_out [t4 t3 t2 t1 t0 sa sb st sw ce dn]",
-        "+ [t4_a t3_a t2_a t1_a t0_a sa_a sb_a st_a sw_a ce_a dn_a] from_logic",
-        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
-    ]
-    ports = {"t4": "trim4", "t3": "trim3", "t2": "trim2", "t1": "trim1", "t0": "trim0", "sa": "sample_a",
-             "sb": "sample_b", "st": "strobe", "sw": "swap", "ce": "cal_en", "dn": "done"}
-    lines += [f"Xbuf_{net} {port} {net}_a vdd_logic 0 sg13g2_buf_1" for net, port in ports.items()]
+def stimulus(loads, stop):
+    """d_source rows for clk, rst_n, start and preset_en. The reset edge at 0.1 ns makes the logic drive its
+    reset levels at once, and preset_en is high around each load edge. Times are written in ns with a
+    unit: with exponents (1.0e-10) d_source held its first row throughout."""
+    events = {0.0: {"clk": 0, "rst_n": 1, "start": 0, "preset_en": 0}, 0.1e-9: {"rst_n": 0}, 1e-9: {"rst_n": 1}}
+    index = 0
+    while edge(index) < stop:
+        events.setdefault(edge(index), {})["clk"] = 1
+        events.setdefault(edge(index) + CLOCK_PERIOD / 2, {})["clk"] = 0
+        index += 1
+    for load in loads:
+        events.setdefault(edge(load) - CLOCK_PERIOD / 4, {})["preset_en"] = 1
+        events.setdefault(edge(load) + CLOCK_PERIOD / 4, {})["preset_en"] = 0
+    columns = ["clk", "rst_n", "start", "preset_en"]
+    state, rows = {}, []
+    for moment in sorted(events):
+        state.update(events[moment])
+        rows.append(f"{moment * 1e9:.6f}n " + " ".join(f"{state[name]}s" for name in columns))
+    return "\n".join(rows) + "\n"
+
+
+def code_lines(plan, estimate_stop, vdd):
+    """preset_code as analog levels: a PWL with each estimate code set half a cycle ahead of its load edge,
+    in series with a source that the bench sets to the preset once the estimate is known."""
+    lines = []
+    for bit in range(5):
+        points, level = ["0 0"], 0.0
+        for code, load, _ in plan:
+            new = vdd * ((code >> bit) & 1)
+            change = edge(load) - CLOCK_PERIOD / 2
+            points += [f"{change:.6g} {level:.4g}", f"{change + 80e-12:.6g} {new:.4g}"]
+            level = new
+        points += [f"{estimate_stop + 1e-9:.6g} {level:.4g}", f"{estimate_stop + 1.08e-9:.6g} 0"]
+        lines += [f"Vplan{bit} plan{bit} 0 pwl({' '.join(points)})", f"Vpreset{bit} pc{bit}_a plan{bit} dc 0"]
     return lines
 
 
-def calibrate(env, folder, preset, stop):
-    """The whole circuit with the logic acting, from the preset until the logic is done, pilot only.
-    The run restarts a powered chip: the operating point is taken with cal_en high, and a reset edge
-    at 0.1 ns makes the logic drive its reset levels at once. Without this the detector powers up from
-    zero at the first clock edge and is still settling when the short preset wait ends."""
-    library = ROOT / "build" / "cal_search_w12.so"
+def gate(start, ramp, rising=True):
+    """A raised-cosine gate on v(since), the time since done in microseconds."""
+    begin, length = start * 1e6, ramp * 1e6
+    phase = f"min(max((v(since)-{begin:.6g})/{length:.6g},0),1)"
+    shape = f"(0.5-0.5*cos(pi*{phase}))"
+    return shape if rising else f"(1-{shape})"
+
+
+def logic_lines():
+    """cal_search through d_cosim. The clock, reset and start come from a digital source; cmp and the
+    preset code cross an adc_bridge, and the outputs reach the ports through kit buffers with real edges."""
+    ports = {"t4": "trim4", "t3": "trim3", "t2": "trim2", "t1": "trim1", "t0": "trim0", "sa": "sample_a",
+             "sb": "sample_b", "st": "strobe", "sw": "swap", "ce": "cal_en"}
+    return [
+        "Vlogic vdd vdd_logic 0",
+        "Astim [clk rst_n start preset_en] stimulus",
+        '.model stimulus d_source input_file="stimulus.txt"',
+        "Xcmpbuf cmp_a cmp vdd_logic 0 sg13g2_buf_1",
+        "Abridge_in [cmp_a pc4_a pc3_a pc2_a pc1_a pc0_a] [cmp_d pc4 pc3 pc2 pc1 pc0] to_logic",
+        ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
+        "Alogic [clk rst_n start cmp_d preset_en pc4 pc3 pc2 pc1 pc0] [t4 t3 t2 t1 t0 sa sb st sw ce dn] search",
+        '.model search d_cosim simulation="./cal_search_w12.so"',
+        "Abridge_out [t4 t3 t2 t1 t0 sa sb st sw ce dn] [t4_a t3_a t2_a t1_a t0_a sa_a sb_a st_a sw_a ce_a done] from_logic",
+        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
+        *(f"Xbuf_{net} {port} {net}_a vdd_logic 0 sg13g2_buf_1" for net, port in ports.items()),
+        # Time since done, 1 V per microsecond, for the bench's own gates
+        "Bsince 0 since i = 1u*0.5*(1+tanh((v(done)-0.5*vdd)/0.02))",
+        "Csince since 0 1p",
+        "Rsince since 0 1e12",
+    ]
+
+
+def after_done(corner):
+    """Starts of the gain window with the pilot and of the window without it, and the end, since done."""
+    with_pilot = TONE_SETTLE.get(corner, max(TONE_SETTLE.values()))
+    without = with_pilot + WINDOW + PILOT_RAMP + CLEAN_SETTLE
+    return with_pilot, without, without + WINDOW
+
+
+def calibrate(env, folder, side):
+    """One run: the estimate codes, a stop to place the preset one step from the estimated best, then the
+    search from that preset until it is done, and the passband windows. Starting the search on a chain
+    that the estimate has warmed stands for a calibration restarted on a powered chip with the pilot on."""
+    library = deck.ROOT / "build" / "cal_search_w12.so"
     if not library.is_file():
         raise BenchError(f"{library} is missing; run make first")
     link = folder / "cal_search_w12.so"
     link.unlink(missing_ok=True)
     link.symlink_to(library)
-    pilot = f"{PILOT_EMF / 2}*sin(2*pi*850e6*time)"
-    nodes = "v(done) v(cal_en) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) v(xdut.hold_b) v(strobe) v(swap) v(cmp)"
-    lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
-             f"Vrf_p emf_p 0 sin(0 {PILOT_EMF / 2} 850e6)", f"Vrf_n emf_n 0 sin(0 {-PILOT_EMF / 2} 850e6)",
-             DUT, *logic_lines(preset), f".ic v(cal_en)={env['vdd']}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata calibrate.txt {nodes}", ".endc"]
-    run("calibrate", lines, folder)
-    return spectrum.load(folder / "calibrate.txt")
+    vdd = float(env["vdd"])
+    plan, estimate_stop = estimate_plan(env["corner"])
+    final_load = first_edge_after(estimate_stop + CLOCK_PERIOD)
+    with_pilot, _, end = after_done(env["corner"])
+    limit = edge(final_load + LONGEST_PATH_CYCLES + 1) + end + 20e-9
+    stop = limit + 200e-9
+    (folder / "stimulus.txt").write_text(stimulus([load for _, load, _ in plan] + [final_load], stop))
+
+    pilot = gate(with_pilot + WINDOW, PILOT_RAMP, rising=False)
+    tone = gate(0.0, 2e-9)
+    estimate_nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"
+    nodes = (f"{estimate_nodes} v(done) v(since) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) "
+             "v(xdut.hold_b) v(strobe) v(sample_a) v(sample_b)")
+    lines = [*deck.chip_lines(env), *pilot_lines(figures.emf_of_dbm(PILOT_DBM), pilot),
+             f"Btone_p tone_p 0 v = {tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
+             f"Btone_n tone_n 0 v = -{tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
+             deck.DUT, *logic_lines(), *code_lines(plan, estimate_stop, vdd), f".ic v(cal_en)={env['vdd']}"]
+    (folder / "calibrate.sp").write_text("\n".join(["Mounch calibrate", *lines, ".end", ""]))
+
+    session = deck.Session("calibrate", folder)
+    try:
+        # ngspice cuts trtol to 1 when any XSPICE device is present, which nearly doubles the time points.
+        for command in ["source calibrate.sp", "set num_threads=1", "set xtrtol=7", "set wr_singlescale",
+                        "set wr_vecnames", f"save {nodes}", f"stop when time = {estimate_stop:.9g}"]:
+            session.send(command)
+        if "interrupted" not in session.send(f"tran {GRID} {stop:.9g} 0 {STEP}"):
+            raise BenchError("the run did not stop after the estimate")
+        session.send(f"wrdata estimate.txt {estimate_nodes}")
+        fitted, reference, drift = fit_windows(figures.resample(deck.load(folder, "estimate.txt"), GRID), plan)
+        nearest = round(fitted.best())
+        preset = nearest + side
+        if not 0 <= preset <= 31:
+            raise BenchError(f"the estimate {fitted.best():.2f} leaves no preset one step from it")
+        for bit in range(5):
+            session.send(f"alter vpreset{bit} dc = {vdd * ((preset >> bit) & 1):.4g}")
+        # A resumed run that reaches its final time fails there with a zero timestep, so it always ends
+        # on a stop: when the windows after done are complete, or past the longest search. A stop at an
+        # equal time only works when set before the run starts, which places a breakpoint there.
+        session.send(f"stop when v(since) > {end * 1e6 + 1e-3:.6g}")
+        session.send(f"stop when time > {limit:.9g}")
+        session.send("resume")
+        session.send(f"wrdata calibrate.txt {nodes}")
+    finally:
+        session.close()
+    return fitted, reference, drift, preset, deck.load(folder, "calibrate.txt")
 
 
-def passband(env, folder, code):
-    """The whole circuit at the code that the logic left, with the pilot and the 900 MHz tone. The logic is
-    idle once done, so its outputs are held by the same kit buffers from fixed levels."""
-    nodes = "v(out_p) v(out_n) v(emf_p) v(emf_n)"
-    stop = TONE_SETTLE + figures.WINDOW
-    lines = [f".include {env['header']}", f".include {env['netlist']}", *chip_lines(),
-             f"Vpilot_p emf_p tone_p sin(0 {PILOT_EMF / 2} 850e6)", f"Vtone_p tone_p 0 sin(0 {TONE_EMF / 2} 900e6)",
-             f"Vpilot_n emf_n tone_n sin(0 {-PILOT_EMF / 2} 850e6)", f"Vtone_n tone_n 0 sin(0 {-TONE_EMF / 2} 900e6)",
-             DUT.replace("cal_en sample_a sample_b strobe swap cmp", "0 0 0 0 0 cmp"),
-             f"Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code={code}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-             f"tran 5p {stop:.6g} 0 {STEP}", f"linearize {nodes}", f"wrdata passband.txt {nodes}", ".endc"]
-    run("passband", lines, folder)
-    return figures.rejection(spectrum.load(folder / "passband.txt"), TONE_SETTLE)
+def code_at(wave, moment, vdd):
+    return sum(int(figures.value_at(wave, f"trim{bit}", moment) > vdd / 2) << bit for bit in range(5))
 
 
-def crossing(time, values, level, after=0.0):
-    """First time after 'after' that values rise through level."""
-    for index in range(1, len(time)):
-        if time[index] > after and values[index - 1] < level <= values[index]:
-            return float(time[index])
-    return None
-
-
-def code_at(wave, index, vdd):
-    return sum(int(wave[f"trim{bit}"][index] > vdd / 2) << bit for bit in range(5))
+def residue_window(wave, final, vdd):
+    """The window just ahead of the last hold of the final code, whether hold A of the preset or hold B of
+    a trial. The code has settled there, and no tone is on."""
+    holds = sorted(figures.rising_edges(wave.time, wave["sample_a"], vdd / 2) +
+                   figures.rising_edges(wave.time, wave["sample_b"], vdd / 2))
+    for moment in reversed(holds):
+        end = moment - 1e-9
+        if code_at(wave, end, vdd) == final and code_at(wave, end - WINDOW, vdd) == final:
+            return round((end - WINDOW) / GRID) * GRID
+    raise BenchError(f"the final code {final} was never held")
 
 
 def main():
-    env = environment()
+    env = deck.environment()
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
+    side = PRESET_SIDE.get(env["corner"], -1)
+    print(f"pilot_dbm = {PILOT_DBM:.2f}")
 
-    best, residues = estimate(env, folder)
-    nearest = min(31, max(0, round(best)))
-    offset = PRESET_OFFSET.get(env["corner"], 3)
-    preset = nearest + offset
-    if not 0 <= preset <= 31:
-        raise BenchError(f"the estimate {best:.1f} leaves no preset three steps {'below' if offset < 0 else 'above'} it")
-    stop = RESET_RELEASE + DECISION_CYCLES[offset] * CLOCK_PERIOD + MARGIN
-    for code, residue in residues.items():
-        print(f"residue_c{code}_db = {20 * math.log10(abs(residue)):.4g}")
+    fitted, reference, drift, preset, wave = calibrate(env, folder, side)
+    best = fitted.best()
+    nearest = round(best)
+    scale = 20 * math.log10(abs(reference))
     print(f"code_estimate = {best:.4g}")
+    print(f"estimate_reference_drift_pct = {100 * drift:.4g}")
+    for code in ESTIMATE_CODES:
+        print(f"residue_c{code}_db = {fitted.residue_db(code) + scale:.4g}")
     print(f"code_preset = {preset}")
 
-    wave = calibrate(env, folder, preset, stop)
-    time = wave.time
-    done_at = crossing(time, wave["done"], vdd / 2)
-    if done_at is None:
+    done = figures.rising_edges(wave.time, wave["done"], vdd / 2)
+    if not done:
         raise BenchError("done never rose")
-    final = code_at(wave, -1, vdd)
+    done_at = done[0]
+    final = code_at(wave, wave.time[-1], vdd)
     print(f"done_ns = {done_at * 1e9:.4g}")
     print(f"code_final = {final}")
+    print(f"code_error_steps = {final - best:.4g}")
+    for offset, name in ((-1, "m1"), (0, "0"), (1, "p1")):
+        if 0 <= final + offset <= 31:
+            print(f"residue_final_{name}_db = {fitted.residue_db(final + offset) + scale:.4g}")
+    print(f"residue_gap_db = {fitted.residue_db(final) - fitted.residue_db(nearest):.4g}")
 
-    first_strobe = crossing(time, wave["strobe"], vdd / 2)
-    if first_strobe is not None:
-        index = int(first_strobe / STEP)
-        print(f"hold_a_v = {wave['xdut.hold_a'][index]:.6g}")
-        print(f"hold_b_v = {wave['xdut.hold_b'][index]:.6g}")
+    # FIRST DECISION
+    strobes = figures.rising_edges(wave.time, wave["strobe"], vdd / 2)
+    if not strobes:
+        raise BenchError("the search never strobed the comparator")
+    held_a, held_b = (figures.value_at(wave, name, strobes[0]) for name in ("xdut.hold_a", "xdut.hold_b"))
+    print(f"hold_a_v = {held_a:.6g}")
+    print(f"hold_b_v = {held_b:.6g}")
+    print(f"decision_mv = {1e3 * (held_a - held_b):.4g}")
 
-    for key, value in passband(env, folder, final).items():
-        print(f"{key} = {value:.5g}")
-
-    moved = abs(final - nearest) < abs(preset - nearest)
-    print(f"moved_toward_best = {int(moved)}")
-    if not moved:
-        raise BenchError(f"the logic left the code at {final} from the preset {preset}, not towards {nearest}")
+    # GAIN AND REJECTION AT THE CODE THAT THE LOGIC LEFT
+    # The residue is read ahead of the final code's hold, with the detector powered, since the tone's
+    # start leaves an 850 MHz transient in the notch tank for far longer than the search takes.
+    uniform = figures.resample(wave, GRID)
+    with_pilot, without, _ = after_done(env["corner"])
+    residue = figures.gain_db(uniform, figures.PILOT, residue_window(uniform, final, vdd), WINDOW)
+    gain = figures.gain_db(uniform, figures.MAIN, round((done_at + with_pilot) / GRID) * GRID, WINDOW)
+    clean = figures.gain_db(uniform, figures.MAIN, round((done_at + without) / GRID) * GRID, WINDOW)
+    print(f"gain_db = {gain:.5g}")
+    print(f"gain_850_db = {residue:.5g}")
+    print(f"rejection_db = {gain - residue:.5g}")
+    print(f"gain_no_pilot_db = {clean:.5g}")
+    print(f"pilot_desense_db = {clean - gain:.4g}")
+    print(f"simulated_ns = {1e9 * wave.time[-1]:.1f}")
+    print(f"moved_toward_best = {int(final == nearest)}")
 
 
 if __name__ == "__main__":

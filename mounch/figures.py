@@ -1,52 +1,77 @@
 """Bench figures from the waveforms that the decks write, printed as 'name = value' for signoff."""
 
+import cmath
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import spectrum
 
 WINDOW = 160e-9
+# Every tone of the supply bench and every LO product lies on a 25 MHz grid, so 40 ns is coherent.
+SUPPLY_WINDOW = 40e-9
 MAIN = 900e6
 PILOT = 850e6
 SUPPLY_PRODUCTS = (50e6, 850e6, 950e6)
 IIP3_TONES = (1.0e9, 1.1e9)
+SOURCE_OHMS = 100.0
+CODES = range(32)
 
 
-def available(wave, frequencies, start):
+class FigureError(spectrum.SpectrumError):
+    """Measured values that cannot give a figure."""
+
+
+# LEVELS
+
+def emf_of_dbm(dbm, source_ohms=SOURCE_OHMS):
+    """Peak differential EMF whose available power into source_ohms is dbm."""
+    return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def dbm_of_emf(emf, source_ohms=SOURCE_OHMS):
+    return 10 * math.log10(emf ** 2 / (8 * source_ohms) / 1e-3)
+
+
+# GAIN AND REJECTION
+
+def available(wave, frequencies, start, length=WINDOW):
     """The available differential input (half the EMF) at each frequency."""
-    return spectrum.tones(wave, "emf_p", "emf_n", frequencies, start, WINDOW)
+    return spectrum.tones(wave, "emf_p", "emf_n", frequencies, start, length)
 
 
-def output(wave, frequencies, start):
-    return spectrum.tones(wave, "out_p", "out_n", frequencies, start, WINDOW)
+def output(wave, frequencies, start, length=WINDOW):
+    return spectrum.tones(wave, "out_p", "out_n", frequencies, start, length)
 
 
-def gain_db(wave, frequency, start):
-    emf = available(wave, [frequency], start)[frequency]
+def gain_db(wave, frequency, start, length=WINDOW):
+    emf = available(wave, [frequency], start, length)[frequency]
     half = spectrum.Tone(frequency, emf.amplitude / 2, emf.phase_deg)
-    return spectrum.gain_db(output(wave, [frequency], start)[frequency], half)
+    return spectrum.gain_db(output(wave, [frequency], start, length)[frequency], half)
 
 
-def supply(wave, start):
+def supply(wave, start, length=SUPPLY_WINDOW):
     """Products of the supply tone at the output, against the 900 MHz tone's output."""
-    found = output(wave, [MAIN, *SUPPLY_PRODUCTS], start)
+    found = output(wave, [MAIN, *SUPPLY_PRODUCTS], start, length)
     main = found[MAIN]
-    figures = {"gain_db": gain_db(wave, MAIN, start)}
+    figures = {"gain_db": gain_db(wave, MAIN, start, length)}
     for frequency in SUPPLY_PRODUCTS:
         figures[f"p{frequency / 1e6:.0f}_dbc"] = spectrum.gain_db(found[frequency], main)
     figures["product_rejection_db"], _ = spectrum.worst_rejection_db(main, [found[f] for f in SUPPLY_PRODUCTS])
     return figures
 
 
-def rejection(wave, start):
+def rejection(wave, start, length=WINDOW):
     """Gain at 900 MHz and at 850 MHz in one window, and their difference."""
-    gain_main, gain_pilot = gain_db(wave, MAIN, start), gain_db(wave, PILOT, start)
+    gain_main, gain_pilot = gain_db(wave, MAIN, start, length), gain_db(wave, PILOT, start, length)
     return {"gain_db": gain_main, "gain_850_db": gain_pilot, "rejection_db": gain_main - gain_pilot}
 
 
-def iip3(two_tone, single, start, source_ohms=100.0):
+def iip3(two_tone, single, start, source_ohms=SOURCE_OHMS):
     """Out-of-band IIP3 from two equal tones at 1.0 and 1.1 GHz. Their 900 MHz product is referred to the input
     by the in-band gain, taken from a second run with a small 900 MHz tone alone."""
     low, high = IIP3_TONES
@@ -54,10 +79,129 @@ def iip3(two_tone, single, start, source_ohms=100.0):
     emf = available(two_tone, [low], start)[low]
     out = output(two_tone, [product], start)[product]
     gain = gain_db(single, product, start)
-    tone_dbm = 10 * math.log10(emf.amplitude ** 2 / (8 * source_ohms) / 1e-3)
+    tone_dbm = dbm_of_emf(emf.amplitude, source_ohms)
     product_in = out.amplitude / 10 ** (gain / 20)
     ratio_db = spectrum.gain_db(spectrum.Tone(low, emf.amplitude / 2, 0), spectrum.Tone(product, product_in, 0))
     return {"tone_dbm": tone_dbm, "im3_ratio_db": ratio_db, "inband_gain_db": gain, "oob_iip3_dbm": tone_dbm + ratio_db / 2}
+
+
+def desense_dbm(levels_dbm, gains_db, clean_gain_db, drop_db=1.0):
+    """The blocker level at which the gain has fallen drop_db below clean_gain_db, interpolated linearly in dB
+    between the two measured levels that straddle it."""
+    if len(levels_dbm) != len(gains_db) or len(levels_dbm) < 2:
+        raise FigureError("the desensitisation needs a gain at two or more blocker levels")
+    pairs = sorted(zip(levels_dbm, gains_db))
+    drops = [(level, clean_gain_db - gain) for level, gain in pairs]
+    if not all(math.isfinite(value) for pair in drops for value in pair):
+        raise FigureError("a blocker level or gain is not a number")
+    for (low, low_drop), (high, high_drop) in zip(drops, drops[1:]):
+        if low_drop < drop_db <= high_drop:
+            return low + (drop_db - low_drop) * (high - low) / (high_drop - low_drop)
+    raise FigureError(f"the gain drops {drops[0][1]:.3g} to {drops[-1][1]:.3g} dB over {drops[0][0]:.4g} to "
+                      f"{drops[-1][0]:.4g} dBm, which does not straddle {drop_db} dB")
+
+
+# WAVEFORMS FROM UNEVEN STEPS
+
+def resample(wave, step, start=None, stop=None):
+    """The waveform linearly interpolated onto a uniform grid, for runs that a stop condition ended early."""
+    time = wave.time
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise FigureError("the waveform's time axis does not increase")
+    first = time[0] if start is None else start
+    last = time[-1] if stop is None else stop
+    if first < time[0] - 1e-15 or last > time[-1] + 1e-15 or last <= first:
+        raise FigureError(f"the waveform spans {time[0]:.4g} to {time[-1]:.4g} s, not {first:.4g} to {last:.4g} s")
+    grid = first + step * np.arange(int(math.floor((last - first) / step + 1e-6)) + 1)
+    return spectrum.Waveform(grid, {name: np.interp(grid, time, values) for name, values in wave.signals.items()})
+
+
+def rising_edges(time, values, level):
+    """Times where values rise through level, interpolated between samples."""
+    below = values[:-1] < level
+    index = np.nonzero(below & (values[1:] >= level))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return list(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def value_at(wave, name, moment):
+    """A signal read at one moment on the waveform's own time axis."""
+    if not wave.time[0] <= moment <= wave.time[-1]:
+        raise FigureError(f"{moment:.6g} s is outside the waveform ({wave.time[0]:.4g} to {wave.time[-1]:.4g} s)")
+    return float(np.interp(moment, wave.time, wave[name]))
+
+
+# TRIM ESTIMATE
+
+def phasor(tone):
+    return tone.amplitude * cmath.exp(1j * math.radians(tone.phase_deg))
+
+
+def pilot_phasors(wave, start, length, pairs):
+    """Phasors at the pilot frequency of each named differential pair, over the available pilot."""
+    emf = phasor(available(wave, [PILOT], start, length)[PILOT]) / 2
+    if emf == 0:
+        raise FigureError("the pilot has no amplitude")
+    return {name: phasor(spectrum.tones(wave, positive, negative, [PILOT], start, length)[PILOT]) / emf
+            for name, (positive, negative) in pairs.items()}
+
+
+@dataclass
+class TrimFit:
+    """The notch branch as 1 / V_n = a + b * code, since the trim conductance is linear in the code, and the
+    output residue as p + q * V_n. Both are over the available pilot."""
+    a: complex
+    b: complex
+    p: complex
+    q: complex
+    spread: float  # largest misfit of a measured residue, relative to the residue at code 0
+
+    def notch(self, code):
+        return 1 / (self.a + self.b * code)
+
+    def residue(self, code):
+        return self.p + self.q * self.notch(code)
+
+    def residue_db(self, code):
+        return 20 * math.log10(max(abs(self.residue(code)), 1e-12))
+
+    def best(self, resolution=1e-3):
+        """The code, continuous over 0 to 31, where the residue is least."""
+        codes = np.arange(0, CODES[-1] + resolution / 2, resolution)
+        sizes = np.abs(self.p + self.q / (self.a + self.b * codes))
+        return float(codes[int(np.argmin(sizes))])
+
+
+def fit_trim(samples):
+    """TrimFit from {code: (V_n, output)} at two or more codes, by least squares."""
+    codes = sorted(samples)
+    if len(codes) < 2:
+        raise FigureError("the trim fit needs two or more codes")
+    notch = np.array([samples[code][0] for code in codes], dtype=complex)
+    out = np.array([samples[code][1] for code in codes], dtype=complex)
+    if not (np.all(np.isfinite(notch)) and np.all(np.isfinite(out))) or np.any(notch == 0):
+        raise FigureError("a branch phasor is zero or not a number")
+    column = np.array(codes, dtype=float)
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(column), column]), 1 / notch, rcond=None)
+    if abs(b) < 1e-6 * abs(a):
+        raise FigureError("the notch branch does not move with the code")
+    (p, q), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(notch), notch]), out, rcond=None)
+    fitted = TrimFit(complex(a), complex(b), complex(p), complex(q), 0.0)
+    scale = abs(fitted.residue(0))
+    fitted.spread = max(abs(fitted.residue(code) - samples[code][1]) for code in codes) / scale
+    return fitted
+
+
+# DETECTOR
+
+def lowest_codes(held, residues):
+    """The code with the lowest held detector voltage and the code with the lowest residue, from {code: value}."""
+    if not held or set(held) != set(residues):
+        raise FigureError("the held values and the residues must cover the same codes")
+    values = [*held.values(), *residues.values()]
+    if not all(math.isfinite(value) for value in values):
+        raise FigureError("a held value or a residue is not a number")
+    return min(held, key=held.get), min(residues, key=residues.get)
 
 
 BENCHES = {

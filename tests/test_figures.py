@@ -1,9 +1,11 @@
+import cmath
 import math
 
 import numpy as np
 import pytest
 
 from mounch import figures, spectrum
+from mounch.figures import FigureError
 from mounch.spectrum import SpectrumError
 
 STEP = 10e-12
@@ -84,3 +86,135 @@ def test_iip3_of_a_cubic():
     # available power A^2 / (2 R) with R = 100 ohm differential
     assert found["oob_iip3_dbm"] == pytest.approx(10 * math.log10(intercept ** 2 / 200 / 1e-3), abs=0.05)
     assert found["tone_dbm"] == pytest.approx(10 * math.log10(available ** 2 / 200 / 1e-3), abs=1e-3)
+
+
+# LEVELS
+
+def test_pilot_level_round_trip():
+    # -27 dBm available into 100 ohm is 40 mV of peak differential EMF
+    assert figures.emf_of_dbm(-27.0) == pytest.approx(0.03995, rel=1e-3)
+    assert figures.dbm_of_emf(figures.emf_of_dbm(-12.5)) == pytest.approx(-12.5)
+
+
+# BLOCKER DESENSITISATION
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_desense_interpolates_between_straddling_levels(order):
+    levels, gains = [-25.0, -20.0, -15.0, -10.0][::order], [14.9, 14.6, 13.8, 12.0][::order]
+    # drops of 0.1, 0.4, 1.2 and 3.0 dB below 15 dB: 1 dB lies 3/4 of the way from -20 to -15 dBm
+    assert figures.desense_dbm(levels, gains, 15.0) == pytest.approx(-16.25)
+
+
+def test_desense_refuses_levels_that_miss_the_point():
+    with pytest.raises(FigureError, match="straddle"):
+        figures.desense_dbm([-25.0, -20.0], [14.9, 14.8], 15.0)
+
+
+def test_desense_refuses_garbled_input():
+    with pytest.raises(FigureError):
+        figures.desense_dbm([-25.0], [14.9], 15.0)
+    with pytest.raises(FigureError, match="not a number"):
+        figures.desense_dbm([-25.0, -20.0], [14.9, math.nan], 15.0)
+
+
+# UNEVEN STEPS, EDGES AND HELD VALUES
+
+def test_resample_keeps_a_tone():
+    steps = np.concatenate([np.full(3000, 7e-12), np.full(3000, 3e-12), np.full(6000, 9e-12)])
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    wave = spectrum.Waveform(time, {"v(out_p)": 0.2 * np.cos(2 * np.pi * 900e6 * time), "v(out_n)": 0 * time})
+    uniform = figures.resample(wave, 5e-12)
+    found = spectrum.tones(uniform, "out_p", "out_n", [900e6], 40e-9, 40e-9)[900e6]
+    assert found.amplitude == pytest.approx(0.2, rel=1e-3)
+
+
+def test_resample_refuses_a_time_axis_that_goes_back():
+    wave = spectrum.Waveform(np.array([0.0, 2e-12, 1e-12]), {"v(a)": np.zeros(3)})
+    with pytest.raises(FigureError, match="does not increase"):
+        figures.resample(wave, 1e-12)
+
+
+def test_rising_edges_and_held_values():
+    time = np.linspace(0, 100e-9, 1001)
+    strobe = np.where((time % 20e-9) > 15e-9, 1.2, 0.0)
+    wave = spectrum.Waveform(time, {"v(strobe)": strobe, "v(hold_a)": 0.5 + time * 1e6})
+    edges = figures.rising_edges(time, strobe, 0.6)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(15.05e-9, abs=0.06e-9)
+    # hold_a rises 1 mV per ns, read at the first edge
+    assert figures.value_at(wave, "hold_a", edges[0]) == pytest.approx(0.5 + edges[0] * 1e6, abs=1e-9)
+    with pytest.raises(FigureError, match="outside"):
+        figures.value_at(wave, "hold_a", 200e-9)
+
+
+# TRIM FIT
+
+def branch_model(null_code, codes, phase_deg=0.0):
+    """A notch branch whose conductance grows by 2% of code 16's per code, and an output that nulls at null_code."""
+    a, b = complex(0.68, 0.05), complex(0.02, -0.001)
+    notch = {code: 1 / (a + b * code) for code in codes}
+    scale = cmath.exp(1j * math.radians(phase_deg))
+    return {code: (notch[code], scale * (1 / (a + b * null_code) - notch[code])) for code in codes}
+
+
+@pytest.mark.parametrize("codes", [(12, 20), (20, 12), (8, 16, 24), (24, 8, 16)])
+@pytest.mark.parametrize("null_code", [6.4, 12.9, 25.3])
+def test_trim_fit_finds_the_null(codes, null_code):
+    fitted = figures.fit_trim(branch_model(null_code, codes, phase_deg=40))
+    assert fitted.best() == pytest.approx(null_code, abs=2e-3)
+    assert fitted.spread < 1e-9
+    # the residue grows on both sides of the null
+    nearest = round(null_code)
+    assert fitted.residue_db(nearest) < fitted.residue_db(nearest - 1)
+    assert fitted.residue_db(nearest) < fitted.residue_db(nearest + 1)
+
+
+def test_trim_fit_is_not_a_straight_line():
+    # Through codes 12 and 20 a straight line in V_n misplaces a null at 6.4 by most of a code.
+    samples = branch_model(6.4, (12, 20))
+    (low, (notch_low, out_low)), (high, (notch_high, out_high)) = sorted(samples.items())
+    slope = (out_high - out_low) / (high - low)
+    straight = low - (out_low * slope.conjugate()).real / abs(slope) ** 2
+    assert abs(straight - 6.4) > 0.3
+    assert figures.fit_trim(samples).best() == pytest.approx(6.4, abs=2e-3)
+
+
+def test_trim_fit_shows_a_bad_third_code():
+    samples = branch_model(12.9, (8, 16, 24))
+    notch, out = samples[16]
+    samples[16] = (notch, out * 1.5)
+    assert figures.fit_trim(samples).spread > 0.01
+
+
+def test_trim_fit_refuses_garbled_input():
+    with pytest.raises(FigureError, match="two or more"):
+        figures.fit_trim({16: (0.5 + 0j, 0.01 + 0j)})
+    with pytest.raises(FigureError, match="does not move"):
+        figures.fit_trim({12: (0.5 + 0j, 0.01 + 0j), 20: (0.5 + 0j, 0.02 + 0j)})
+    with pytest.raises(FigureError, match="not a number"):
+        figures.fit_trim({12: (complex(math.nan, 0), 0.01 + 0j), 20: (0.5 + 0j, 0.02 + 0j)})
+
+
+def test_pilot_phasors_refer_to_half_the_emf():
+    wave = wave_of(source(0.040, 850e6) | {"out_p": tone(0.010, 850e6, 90), "out_n": tone(-0.010, 850e6, 90)})
+    found = figures.pilot_phasors(wave, START, 40e-9, {"output": ("out_p", "out_n")})
+    # 20 mV differential out over 20 mV available, a quarter turn ahead
+    assert found["output"] == pytest.approx(1j, abs=1e-4)
+
+
+# DETECTOR MINIMUM
+
+@pytest.mark.parametrize("shift", [0, 3])
+def test_lowest_codes_in_both_orders(shift):
+    codes = [10, 11, 12, 13, 14]
+    held = {code: 0.30 + 0.001 * abs(code - 12 - shift) for code in codes}
+    residues = {code: 0.01 * abs(code - 13) + 0.001 for code in codes}
+    found = figures.lowest_codes(held, residues)
+    assert found == (min(12 + shift, 14), 13)
+
+
+def test_lowest_codes_refuses_unmatched_codes():
+    with pytest.raises(FigureError, match="same codes"):
+        figures.lowest_codes({10: 0.3, 11: 0.2}, {10: 0.01})
+    with pytest.raises(FigureError, match="not a number"):
+        figures.lowest_codes({10: 0.3, 11: math.nan}, {10: 0.01, 11: 0.02})
