@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
-.PHONY: all deps cosim test whole cpu-rate review review-r5 review-r7 desense clean
+.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 desense clean
 
 all: cosim
 
@@ -23,10 +23,14 @@ whole: deps cosim
 cpu-rate: deps cosim
 	$(PYTHON) benches/cpu_rate.py $(CONFIG) build/cpu_rate power:150 whole
 
-# Review runs outside CI, at the three corners: the detector minimum against the residue minimum
-# (review finding R5), the first hold after a cold start against a settled one (R7), and the blocker
-# level that desensitises the passband by 1 dB
-review: review-r5 review-r7 desense
+# Review runs outside CI, at the three corners: the block benches that no row names, the detector
+# minimum against the residue minimum (review finding R5), the first hold after a cold start against
+# a settled one (R7), and the blocker level that desensitises the passband by 1 dB
+review: review-blocks review-r5 review-r7 desense
+
+review-blocks: deps cosim
+	signoff sim $(CONFIG) gm_gain tank_b branch dda_bias detector comparator_offset logic_cosim --corner typical,slow_cold,fast_hot -j 3 --out build/review_blocks
+	signoff sim $(CONFIG) gm_gain --corner slow_cold --at temp=85 --out build/review_crossing
 
 review-r5: deps cosim
 	signoff sim $(CONFIG) review_r5 --corner typical,slow_cold,fast_hot -j 3 --out build/review_r5

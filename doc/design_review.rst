@@ -84,6 +84,60 @@ result now.
      - logic bench checks the product's own W0
      - Held. The first hold comes 72 cycles (1280 ns) after reset, and the bench fails below 65 cycles.
 
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read by one reviewer with no part in it, who ran the block benches again
+at the three corners. Its six findings (R9 to R14) are kept here with the run that covers each. Runs
+named R-2 are the clean-clone signoff run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R9
+     - At ss, 1.08 V and -40 C the inverters need about 1.02 V, so the header sits in triode, gm1 falls to 17.7 mS and the gain moves 2.35% per 10 mV; the supply row read 25 dB at slow_cold.
+     - fatal
+     - No saturated current source fits at ss and 1.08 V (four directions, one run each, in the design notes). The header stays, and a 1 nF NMOS gate capacitor on each group's supply carries the 50 MHz rejection, after its own review (below).
+     - gm_gain at the three corners and at ss, 1.08 V, 85 C; supply row
+     - Header margin 13.5 / -80 / 140 mV at typical / slow_cold / fast_hot and -103 mV at the crossing (unmet, out of reach by the analysis in the notes). gm1 22.73 / 17.75 / 24.30 mS and 17.14 mS at the crossing, 2.1 dB under typical at slow_cold (unmet). Gain modulation per 10 mV at 50 MHz 0.024 / 0.25 / 0.010% for gm1 and at most 0.14% for gm2 (met). Supply row in R-2.
+   * - R10
+     - The reference branch's replica scaled V_r down by the tank's centre loss (3.7 dB), so the chain had no gain margin.
+     - fatal
+     - Scaling leg removed, the reference branch terminated like the notch branch at code 16, gm2n larger than gm2r (six units against four, after an eight against five trial loaded tank B).
+     - supply bench gain without the pilot; whole.gain_db
+     - Chain gain at code 16 without the pilot 12.86 dB at typical (40 ns supply window, run of the lead) against 12.37 dB before and the 15 dB target (open). Whole-bench figures in R-2.
+   * - R11
+     - The -10 dBm pilot compressed the chain by about 4 dB and the branches differently, so the whole run measured a null of 5 to 8 dB.
+     - serious
+     - Pilot at -21 dBm. The whole bench prints the gain with and without the pilot, and the desense bench prints the 1 dB blocker level.
+     - whole bench; desense bench (make desense); detector bench
+     - See R-2 for the desense of the gain by the pilot. Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open).
+   * - R12
+     - The preset lay three steps from a straight-line estimate, the final code two steps from the best, and the typical run stopped before done.
+     - serious
+     - Estimate fitted in 1/k from the branches driven by the real chain at the pilot level, preset one step off (above at slow_cold, below elsewhere), run until done with the stop sized for the longest path, holds read at each strobe by time.
+     - whole bench; row calibration_direction
+     - See R-2.
+   * - R13
+     - CI took 224 CPU minutes, over the 2-core limit; the whole bench ran at 3 CPU s per simulated ns with the logic bridged in.
+     - serious
+     - Clock, reset and constant inputs of the logic as a digital source, so only cmp crosses an adc_bridge. Supply window cut to 40 ns, since every tone and LO product lies on a 25 MHz grid.
+     - make cpu-rate; timed clean-clone signoff run
+     - See the README for R-2's CPU minutes and wall time.
+   * - R14
+     - The phase of V_n against V_r drifts with the code (-5.7 / -0.6 / +2.6 degrees at codes 0 / 16 / 31 at slow_cold), so the null floor depends on the best code.
+     - serious
+     - Phase trim capacitor on nout centred at the best code between slow_cold and fast_hot. The drift itself is not flattened (see the design notes).
+     - branch bench at the three corners
+     - Best code 18 / 18 / 18 with phase +0.26 / -1.02 / +0.71 degrees and largest step 1.89 / 1.87 / 1.97%. Drift over codes 8 to 24 is 3.9 / 4.2 / 3.7 degrees (open).
+
 Review of the transconductor supply change
 ------------------------------------------
 
