@@ -22,7 +22,7 @@ result now.
      - fatal
      - Gate bias at 0.2 vdd through rppd, the mean of a 25% pulse, so the gate swings from about 0 V to vdd.
      - tank bench (schematic), pilot on
-     - Largest gate voltage 1.115 / 1.034 / 1.193 V, open-switch margin below threshold 0.35 / 0.45 / 0.25 V at typical / slow_cold / fast_hot. Centre gain 2.45 / 2.87 / 2.13 dB, selectivity 7.28 / 7.33 / 6.55 dB. Fast_hot selectivity is 0.72 dB under typical, against 0.5 dB (open).
+     - Own rows tank_gate_stress and tank_open_switch in R-2: largest gate voltage 1.154 / 1.078 / 1.217 V, open-switch margin 0.404 / 0.546 / 0.266 V at typical / slow_cold / fast_hot, read in the settled window by mounch.tanks. Centre gain 2.38 / 2.67 / 2.20 dB, selectivity 7.32 / 7.53 / 6.66 dB. Fast_hot selectivity is 0.66 dB under typical, against 0.5 dB (open). The fast, hot, 1.08 V case has not been run.
    * - R2
      - Only the notch branch carries the tank's switch and trim capacitance, so the branches differ by 9 to 17 degrees at 850 MHz and the null floor is 11 to 16 dB.
      - fatal
@@ -52,7 +52,7 @@ result now.
      - serious
      - Tails and headers mirrored from one current reference; gm_unit L for Vtn + abs(Vtp) of 0.85 V or less at ss, -40 C.
      - gm_threshold and dda_bias benches (schematic)
-     - L = 0.35 um gives 0.833 V at slow_cold. Amplifier tail 1121 / 742 / 1586 uA a pair and gain 3.45 / 2.98 / 2.69 dB at typical / slow_cold / fast_hot.
+     - Own row inverter_threshold: L = 0.35 um gives 0.833 V at slow_cold (R-2). Amplifier tail 1121 / 742 / 1586 uA a pair and gain 4.57 / 3.93 / 3.85 dB at typical / slow_cold / fast_hot (dda_bias).
    * - R7
      - From code 16 only codes 1 to 31 are reachable, and the first hold after a cold start came before the circuit had settled.
      - serious
@@ -112,25 +112,25 @@ named R-2 are the clean-clone signoff run of the README.
      - fatal
      - Scaling leg removed, the reference branch terminated like the notch branch at code 16, gm2n larger than gm2r (six units against four, after an eight against five trial loaded tank B).
      - supply bench gain without the pilot; whole.gain_db
-     - Chain gain at code 16 without the pilot 12.86 dB at typical (40 ns supply window, run of the lead) against 12.37 dB before and the 15 dB target (open). Whole-bench figures in R-2.
+     - Chain gain at code 16 without the pilot 12.56 to 12.92 dB at typical in R-2 against 12.37 dB before and the 15 dB target (open). whole.gain_db 12.46 / 8.96 / 11.72 dB in R-2, so the gain row holds at typical only (open).
    * - R11
      - The -10 dBm pilot compressed the chain by about 4 dB and the branches differently, so the whole run measured a null of 5 to 8 dB.
      - serious
      - Pilot at -21 dBm. The whole bench prints the gain with and without the pilot, and the desense bench prints the 1 dB blocker level.
      - whole bench; desense bench (make desense); detector bench
-     - See R-2 for the desense of the gain by the pilot. Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open).
+     - Gain with the pilot 0.18 / 0.51 / 0.36 dB under the gain without it in R-2 (0.51 dB at slow_cold is just over 0.5, open). Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open). The desense bench has not been run on this circuit.
    * - R12
      - The preset lay three steps from a straight-line estimate, the final code two steps from the best, and the typical run stopped before done.
      - serious
      - Estimate fitted in 1/k from the branches driven by the real chain at the pilot level, preset one step off (above at slow_cold, below elsewhere), run until done with the stop sized for the longest path, holds read at each strobe by time.
      - whole bench; row calibration_direction
-     - See R-2.
+     - R-2: estimate 17.14 / 17.14 / 17.74, preset 16 / 18 / 17, final 17 / 17 / 17. Met at typical and slow_cold. At fast_hot the decision quantity was 0.43 mV and the logic kept the preset, one step from the estimate, although the branch residue there is 0.7 dB lower (open, detector margin). Rejection at the final code 40.85 / 36.68 / 34.28 dB.
    * - R13
      - CI took 224 CPU minutes, over the 2-core limit; the whole bench ran at 3 CPU s per simulated ns with the logic bridged in.
      - serious
      - Clock, reset and constant inputs of the logic as a digital source, so only cmp crosses an adc_bridge. Supply window cut to 40 ns, since every tone and LO product lies on a 25 MHz grid.
      - make cpu-rate; timed clean-clone signoff run
-     - See the README for R-2's CPU minutes and wall time.
+     - R-2 took 211 CPU minutes and 57.7 minutes on 8 cores. The whole bench took 39 to 49 CPU minutes a corner, against 20 (open). The 40 ns supply window agreed with the 160 ns one within 0.02 dB in gain and 0.6 dB in the worst product at typical. make cpu-rate and a 2-core run have not been run on this circuit.
    * - R14
      - The phase of V_n against V_r drifts with the code (-5.7 / -0.6 / +2.6 degrees at codes 0 / 16 / 31 at slow_cold), so the null floor depends on the best code.
      - serious
