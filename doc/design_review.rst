@@ -28,25 +28,25 @@ result now.
      - fatal
      - Replica of the notch core's terminal loading in the same cell.
      - branch bench (schematic), real gm2 pair and amplifier
-     - Phase of V_n against V_r at 850 MHz, codes 0 / 16 / 31: -4.04 / 0.66 / 3.54 degrees at typical, -5.68 / -0.59 / 2.57 at slow_cold, -3.16 / 1.24 / 3.93 at fast_hot. Within 3 degrees near the centre code; the codes two steps from either end are about 3.5 degrees off (open, see the design notes).
+     - Phase of V_n against V_r at 850 MHz at the best code (18 at every corner): +0.26 / -1.02 / +0.71 degrees at typical / slow_cold / fast_hot, and -5.24 / -0.24 / +2.79 degrees at codes 0 / 16 / 31 at typical (branch bench, run of the final netlists outside R-2). Within 3 degrees at the best code.
    * - R3
      - A self-biased inverter's gm follows vdd, so the 50 MHz supply tone puts sidebands at 850 and 950 MHz (-21.5 dBc at slow_cold in a stand-in).
      - fatal
      - PMOS headers mirrored from one bias reference, gates decoupled to vdd.
      - gm_gain bench (schematic); supply bench
-     - Chain gain moves 0.81 / 3.1 / 0.51% per 10 mV at 50 MHz (typical / slow_cold / fast_hot). The header runs out of headroom at slow_cold, so 0.9% is missed there (open, see the design notes). Supply row with 4 mismatch samples (README run R-1): 37.1 to 37.4 dB at typical, 25.2 to 25.4 dB at slow_cold and 39.1 to 42.4 dB at fast_hot, against 35.
+     - With 1 nF on each group's supply, gm1 moves 0.024 / 0.25 / 0.010% per 10 mV at 50 MHz (typical / slow_cold / fast_hot) and 0.14% at ss, 1.08 V, 85 C. Supply row with 4 mismatch samples in R-2: 44.9 to 45.1 dB at typical, 43.2 to 43.3 dB at slow_cold and 42.2 to 42.7 dB at fast_hot, against 35 (met).
    * - R4
      - Near the null a square-law rectifier moves by microvolts per step, so comparator offset and hold pedestal decide and the search runs off.
      - fatal
      - 26 dB preamp, two matched holds, two strobes with swapped inputs that must agree.
      - detector bench (schematic), best code and one and two steps away, both orders
-     - No wrong decision at any corner without mismatch (margin 4.2 / 3.4 / 4.3 mV at half a millivolt apart). Five draws per corner, not ten: one fast_hot draw ties on the 0.5 mV frames (open).
+     - Fed the residues of the -21 dBm pilot (1.07, 1.29 and 1.82 mV per side): no wrong decision at slow_cold and fast_hot without mismatch, but the one-step margin is 0.21 / 0.31 mV, under the comparator's offset. Mismatch draws have not been run at these levels (open).
    * - R5
      - The 4-path staircase images at 2550 and 2750 MHz move the detector's minimum 2.4 to 4.3 steps below the best code.
      - serious
      - 1.2 GHz low-pass in the preamp (16.2 dB at 2550 MHz against 25.4 dB at 850 MHz).
-     - pilot-only calibration path at best - 4 to best + 4
-     - Not built yet (pending).
+     - pilot-only calibration path at best - 4 to best + 4 (make review-r5)
+     - Built, not yet run on this circuit (pending).
    * - R6
      - Divider-biased tails starve at slow_cold and the gain falls to 6 to -13 dB.
      - serious
@@ -58,25 +58,25 @@ result now.
      - serious
      - Settle wait W0 after reset, start and preset, and a final extra step of 1.
      - logic bench (Verilator); whole bench
-     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code in the whole bench is not built yet (pending).
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7), built but not yet run on this circuit (pending).
    * - R8
      - The benches total 217 CPU minutes, over the CI limit on 2 cores.
      - serious
      - Short transients, faults only on short benches, reltol 1e-3 where a typical run agrees within 0.5 dB.
      - make cpu-rate; CI timing
-     - The power bench runs at about 1.2 CPU s per simulated ns at reltol 1e-3, and the whole bench at about 3 s per ns with the logic bridged in, so the whole bench misses its 20-minute budget (open). reltol 1e-3 agreed with 1e-4 within 0.11 dB on one typical supply run. A full run on 2 cores has not been timed (pending).
+     - R-2 took 211 CPU minutes, the whole bench 39 to 49 a corner, so the 150-minute target is missed (open, see R13). reltol 1e-3 agreed with 1e-4 within 0.11 dB on one typical supply run. A full run on 2 cores has not been timed (pending).
    * - S1
      - A dead or inverted calibration path still passes the whole-circuit rows, since the bench presets the estimated best code.
      - serious
-     - The whole bench presets the code three steps from the estimate (below it at typical and slow_cold, above it at fast_hot) and fails unless the logic moves one step towards it.
+     - The whole bench presets the code one step from the estimate (above it at slow_cold, below it elsewhere), and the row calibration_direction fails unless the logic leaves the estimated best code.
      - whole bench; row calibration_direction
-     - Held. At slow_cold the logic moved from the preset 3 to 4, towards the estimate 6.4. At typical the first trial was judged worse, because the detector was not settled at the first strobe, and the run ended before done (open).
+     - Held in R-2 at typical (16 to 17) and slow_cold (18 to 17). At fast_hot the logic kept the preset 17 against an estimate of 17.74 (open, see R12).
    * - S2
      - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
      - fatal
      - Smaller open dummies in the replica, sized in transient runs of both branches.
      - branch bench
-     - Held: full-size dummies lagged by 9.3 degrees. With 6 um dummies the branches agree within 1.3 degrees at code 16 at every corner. The case runs in the branch bench but is not yet a row, because the bench prints the phase at fixed codes rather than at the best code (pending).
+     - Held: full-size dummies lagged by 9.3 degrees. With 2 um dummies and the phase trim capacitor the branches agree within 1.1 degrees at the best code at every corner. The branch bench takes about 10 CPU minutes a corner, so it runs from make review and is not a row (pending).
    * - S3
      - The search's first hold after reset came before the 1000 ns that the self-biased blocks may take to start.
      - serious
