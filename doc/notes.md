@@ -222,6 +222,21 @@ corner named.
   point with cal_en high and resets the logic at 0.1 ns, which stands for a calibration restarted on a
   powered chip. The detector's own power-up settling must still fit in the 72-cycle wait after reset;
   it has not been measured (open).
+- **Pilot too weak for the detector.** The -21 dBm pilot keeps the gain with the pilot within 0.18 /
+  0.51 / 0.36 dB of the gain without it (run R-2), but one trim step then moves the held residue by only
+  0.1 to 0.4 mV, under the comparator's offset. At fast_hot the logic kept the preset 17 against an
+  estimate of 17.74 with a decision quantity of 0.43 mV. The preamp needs more gain before the pilot can
+  serve both ends (open).
+- **Whole bench over its CPU budget.** With the logic's clock, reset and preset as a digital source only
+  cmp crosses an adc_bridge, and the estimate runs in the same deck as the calibration. R-2 still took
+  39 / 47 / 49 CPU minutes at typical / slow_cold / fast_hot against 20. The runs of the same bench on
+  the first circuit's netlists took 19 to 27 CPU minutes, so the change in the circuit since (the thirty
+  decoupling devices on the group supplies, among others) is the first suspect. It has not been
+  measured (open).
+- **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
+  window is now 40 ns after a 90 ns settle instead of 160 ns. One typical run agreed with the 160 ns
+  window within 0.02 dB in gain and 0.6 dB in the worst product (950 MHz). The 850 MHz product read
+  -86.6 dBc in the short window against -60.5 dBc in the long one, which we have not explained yet.
 - **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
   gave every figure within 0.11 dB (gain 14.64 and 14.62 dB, worst product 37.57 and 37.57 dB), and the
   power bench runs 2.4 times faster.
