@@ -229,8 +229,8 @@ corner named.
   serve both ends (open).
 - **Whole bench over its CPU budget.** With the logic's clock, reset and preset as a digital source only
   cmp crosses an adc_bridge, and the estimate runs in the same deck as the calibration. R-2 still took
-  39 / 47 / 49 CPU minutes at typical / slow_cold / fast_hot against 20. The runs of the same bench on
-  the first circuit's netlists took 19 to 27 CPU minutes, so the change in the circuit since (the thirty
+  39 / 47 / 49 CPU minutes at typical / slow_cold / fast_hot against 20. An earlier version of the
+  bench on the first circuit's netlists took 24 to 27 CPU minutes, so the change in the circuit since (the thirty
   decoupling devices on the group supplies, among others) is the first suspect. It has not been
   measured (open).
 - **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
