@@ -69,8 +69,9 @@ budget of 20, so the run does not yet fit 150 CPU minutes, and a run on 2 cores 
 
 Measured block by block at code 16, in dB at 900 MHz. Tank A is the input node over the available
 voltage with a stand-in load for gm1. The gm figures are into 250 ohm per side from the gm_gain bench,
-and tank B is behind an ideal 40 mS stand-in (tank_b bench). These runs were made on the final netlists
-with `signoff sim` outside R-2.
+and tank B is behind an ideal 40 mS stand-in (tank_b bench). They come from `signoff sim` runs of the
+tank, tank_b, dda_bias and gm_gain benches at the three corners, outside R-2, on netlists of these
+blocks that have not changed since (`make review-blocks` repeats them).
 
 | Block | typical | slow_cold | fast_hot |
 |---|---|---|---|
