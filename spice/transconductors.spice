@@ -6,22 +6,13 @@
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; long L for matching in the local mirror
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF, corner near 13 MHz, well under the 50 MHz tone
-Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh7 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh8 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh9 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh10 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=400 as=395p ad=380p ps=2258u pd=2152u  ; 5 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -67,16 +58,13 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=160 as=158p ad=152p ps=903.2u pd=860.8u  ; 2 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -110,18 +98,13 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a header device
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh1 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh2 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh3 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh4 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh5 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
-Xh6 vdd_h gate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u  ; 500 uA
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240 as=237p ad=228p ps=1354.8u pd=1291.2u  ; 3 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -156,14 +139,5 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 * down by about 16 dB. L = 2 um keeps the channel's series resistance far below the 3 ohm of the
 * capacitance at 50 MHz. It sits on vdd_h only, never on vdd, where its gate leakage would double.
 .subckt supply_decap vdd_h vss
-Xc1 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u   ; 104 pF at 13 fF/um2
-Xc2 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc3 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc4 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc5 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc6 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc7 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc8 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc9 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
-Xc10 vss vdd_h vss vss sg13_lv_nmos w=4000u l=2u ng=400 as=763p ad=760p ps=4172.6u pd=4152u
+Xc vss vdd_h vss vss sg13_lv_nmos w=40000u l=2u ng=4000 as=7630p ad=7600p ps=41726u pd=41520u   ; 1.04 nF at 13 fF/um2
 .ends supply_decap
