@@ -86,6 +86,20 @@ corner named.
   (dda_bias bench, typical). The notch is not affected, since both branches pass through the same
   amplifier. The gain is still short at the other corners (open).
 
+- **Passband short of 15 dB (open).** The chain gives 12.67 to 12.73 dB at typical without the pilot
+  (supply bench, samples 1 and 2, run R-3) against the 15 dB target, and the whole bench 12.47 dB with
+  the pilot against 14 dB. We tried three levers, each once at typical in the supply bench (2 samples,
+  outside CI, not landed):
+  - Seven tail units a pair instead of five (1.54 mA a pair, about 1 mW more) gave 13.35 dB.
+  - With that, an 8 kohm gain resistor (30 um instead of 20 um) gave 13.52 dB.
+  - Twelve gm1 units a side instead of ten (1.2 mW more) gave 12.91 to 13.02 dB. gm1 rises by 20%,
+    but its gates and feedback load tank A, so little of it reaches tank B.
+  - All three together gave 13.73 dB at 18.2 mW (power bench), still 1.3 dB short and over the
+    18 mW budget.
+  The amplifier's gain at 900 MHz is set by gm over its output capacitance, and 40% more tail current
+  bought only 0.65 dB, while the 18 mW budget leaves about 2 mW above the 15.94 mW of today. The
+  missing 1.5 dB has to come from the branches (the reference branch's load and the trim centring).
+
 ## Tanks and notch core
 
 - **Tank B loaded by tank A's switches.** With the 96 um switches of tank A, tank B gave 16.3 dB and
@@ -231,8 +245,13 @@ corner named.
   cmp crosses an adc_bridge, and the estimate runs in the same deck as the calibration. R-2 still took
   39 / 47 / 49 CPU minutes at typical / slow_cold / fast_hot against 20. An earlier version of the
   bench on the first circuit's netlists took 24 to 27 CPU minutes, so the change in the circuit since (the thirty
-  decoupling devices on the group supplies, among others) is the first suspect. It has not been
-  measured (open).
+  decoupling devices on the group supplies, among others) is the first suspect. Drawing each group's
+  ten headers as one 400-finger device and its ten capacitor devices as one took 48 MOS instances out
+  of the netlist. The power bench at typical then took 185 CPU s against 250 s alone on the machine,
+  at the same 15.94 mW, and gm_gain gave the same gm1 (22.73 mS). The whole bench fell further
+  in run R-3: 23.6 / 27.9 / 30.5 CPU minutes at typical / slow_cold / fast_hot against
+  39 / 47 / 49 in R-2, with the same codes and every gain and rejection within 0.06 dB. It is still over
+  the 20 minutes a corner (open).
 - **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
   window is now 40 ns after a 90 ns settle instead of 160 ns. One typical run agreed with the 160 ns
   window within 0.02 dB in gain and 0.6 dB in the worst product (950 MHz). The 850 MHz product read
@@ -240,3 +259,8 @@ corner named.
 - **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
   gave every figure within 0.11 dB (gain 14.64 and 14.62 dB, worst product 37.57 and 37.57 dB), and the
   power bench runs 2.4 times faster.
+- **Maximum step of the whole bench.** One typical whole run at a 20 ps maximum step (outside CI, on
+  the netlist of run R-3) took 1297 CPU s against 1416 s at 10 ps in R-3, and left the same codes
+  (final 17, estimate 17.14 against 17.13) and gain within 0.01 dB (12.46 dB). Its rejection read 39.87 dB against 40.79 dB, which
+  fails our 0.1 dB rule for relaxing the step, so the bench stays at 10 ps. The step is not what makes
+  the bench slow.
