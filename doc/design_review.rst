@@ -58,7 +58,7 @@ result now.
      - serious
      - Settle wait W0 after reset, start and preset, and a final extra step of 1.
      - logic bench (Verilator); whole bench
-     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7), built but not yet run on this circuit (pending).
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-3, the early and late holds differ by 0.67 mV against a decision quantity of -0.31 mV, 2.2 times it against 10% (unmet, pending). It has not been run at slow_cold and fast_hot.
    * - R8
      - The benches total 217 CPU minutes, over the CI limit on 2 cores.
      - serious
@@ -118,7 +118,7 @@ named R-3 are the clean-clone signoff run of the README, and R-2 the one before 
      - serious
      - Pilot at -21 dBm. The whole bench prints the gain with and without the pilot, and the desense bench prints the 1 dB blocker level.
      - whole bench; desense bench (make desense); detector bench
-     - Gain with the pilot 0.18 / 0.51 / 0.36 dB under the gain without it in R-3 (0.51 dB at slow_cold is just over 0.5, open). Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open). The desense bench has not been run on this circuit.
+     - Gain with the pilot 0.18 / 0.51 / 0.36 dB under the gain without it in R-3 (0.51 dB at slow_cold is just over 0.5, open). Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open). The desense bench at typical, outside CI on the netlist of R-3, gives tx_desense_dbm = -17.4 dBm (0.24 dB at -21 dBm, 1.51 dB at -15 dBm, and a 0.08 dB rise at -27 dBm). It has not been run at slow_cold and fast_hot.
    * - R12
      - The preset lay three steps from a straight-line estimate, the final code two steps from the best, and the typical run stopped before done.
      - serious

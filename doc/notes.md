@@ -236,6 +236,10 @@ corner named.
   point with cal_en high and resets the logic at 0.1 ns, which stands for a calibration restarted on a
   powered chip. The detector's own power-up settling must still fit in the 72-cycle wait after reset;
   it has not been measured (open).
+- **First hold not settled against a tiny step (open).** The R7 bench at typical (outside CI, netlist
+  of run R-3) holds the first code early on a cold chain and again late. The two holds differ by
+  0.67 mV, while the decision quantity is only -0.31 mV, so the early hold is not usable until the
+  detector gains margin.
 - **Pilot too weak for the detector.** The -21 dBm pilot keeps the gain with the pilot within 0.18 /
   0.51 / 0.36 dB of the gain without it (run R-2), but one trim step then moves the held residue by only
   0.1 to 0.4 mV, under the comparator's offset. At fast_hot the logic kept the preset 17 against an
