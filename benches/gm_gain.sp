@@ -51,7 +51,7 @@ Vi3n l3n 0 0
 
 * HEADER MARGIN
 * The margin is the header's source-drain voltage less its own saturation voltage (vdss)
-* at the operating point. Every header device of a group sits at the same point.
+* at the operating point. Each group's header is one device.
 op
 let m1 = 1e3*(v(vdd_g1) - v(xg1.vdd_h) - @n.xg1.xh.nsg13_lv_pmos[vdss])
 let m2r = 1e3*(v(vdd_g2r) - v(xg2r.vdd_h) - @n.xg2r.xh.nsg13_lv_pmos[vdss])

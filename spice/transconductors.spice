@@ -12,7 +12,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF, corner near 13 MHz, well under the 50 MHz tone
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=400 as=395p ad=380p ps=2258u pd=2152u  ; 5 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u  ; 5 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -64,7 +64,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=160 as=158p ad=152p ps=903.2u pd=860.8u  ; 2 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u  ; 2 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -104,7 +104,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240 as=237p ad=228p ps=1354.8u pd=1291.2u  ; 3 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240 as=229.5p ad=228p ps=1301.8u pd=1291.2u  ; 3 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -139,5 +139,5 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 * down by about 16 dB. L = 2 um keeps the channel's series resistance far below the 3 ohm of the
 * capacitance at 50 MHz. It sits on vdd_h only, never on vdd, where its gate leakage would double.
 .subckt supply_decap vdd_h vss
-Xc vss vdd_h vss vss sg13_lv_nmos w=40000u l=2u ng=4000 as=7630p ad=7600p ps=41726u pd=41520u   ; 1.04 nF at 13 fF/um2
+Xc vss vdd_h vss vss sg13_lv_nmos w=40000u l=2u ng=4000 as=7603p ad=7600p ps=41540.6u pd=41520u   ; 1.04 nF at 13 fF/um2
 .ends supply_decap

@@ -251,11 +251,13 @@ corner named.
   bench on the first circuit's netlists took 24 to 27 CPU minutes, so the change in the circuit since (the thirty
   decoupling devices on the group supplies, among others) is the first suspect. Drawing each group's
   ten headers as one 400-finger device and its ten capacitor devices as one took 48 MOS instances out
-  of the netlist. The power bench at typical then took 185 CPU s against 250 s alone on the machine,
+  of the netlist. The power bench at typical then took 185 CPU s against 250 s in an earlier timing run,
   at the same 15.94 mW, and gm_gain gave the same gm1 (22.73 mS). The whole bench fell further
   in run R-3: 23.6 / 27.9 / 30.5 CPU minutes at typical / slow_cold / fast_hot against
   39 / 47 / 49 in R-2, with the same codes and every gain and rejection within 0.06 dB. It is still over
-  the 20 minutes a corner (open).
+  the 20 minutes a corner (open). After R-3 the source areas and perimeters of the folded devices were
+  recomputed for one row of shared diffusion (3 to 4% smaller than ten times the old ones). Every one of
+  those sources sits on its own bulk, so the junction carries no voltage and the figures do not move.
 - **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
   window is now 40 ns after a 90 ns settle instead of 160 ns. One typical run agreed with the 160 ns
   window within 0.02 dB in gain and 0.6 dB in the worst product (950 MHz). The 850 MHz product read
