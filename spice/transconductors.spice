@@ -1,18 +1,19 @@
 .subckt gm1 vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density. The inverters leave it 0.2 V at
-* typical, 13 mV over its saturation voltage, and 0.06 V at slow_cold, where it is in triode.
+* The header runs at a quarter of the vbp current density. The inverters leave it 0.18 V at
+* typical, 9 mV inside triode, and 0.05 V at slow_cold. The 50 MHz rejection comes from the
+* supply capacitor, not from the header's output resistance.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; long L for matching in the local mirror
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
+Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; the header is 115 times this diode
 
 * HEADER
 * The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
 Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
 Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF, corner near 13 MHz, well under the 50 MHz tone
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u  ; 5 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=2300u l=0.5u ng=460 as=438.5p ad=437p ps=2487u pd=2474.8u  ; 5.75 mA, 575 uA for each pair of units: gm1 gains more from current than from units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
