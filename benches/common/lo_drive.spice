@@ -10,10 +10,8 @@ Xd2 lo2 p2 vdd_lo vss lo_stage
 Xd3 lo3 p3 vdd_lo vss lo_stage
 .ends lo_drive
 
-* four inverters in parallel, about 1 pF per phase
+* Four kit inverters in parallel, about 1 pF per phase. ngspice's instance multiplier gives the same
+* edges as four instances (a 1 pF load at typical) with a quarter of the devices to solve.
 .subckt lo_stage out in vdd_lo vss
-Xo1 out in vdd_lo vss sg13g2_inv_16
-Xo2 out in vdd_lo vss sg13g2_inv_16
-Xo3 out in vdd_lo vss sg13g2_inv_16
-Xo4 out in vdd_lo vss sg13g2_inv_16
+Xo out in vdd_lo vss sg13g2_inv_16 m=4
 .ends lo_stage
