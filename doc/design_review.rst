@@ -22,7 +22,7 @@ result now.
      - fatal
      - Gate bias at 0.2 vdd through rppd, the mean of a 25% pulse, so the gate swings from about 0 V to vdd.
      - tank bench (schematic), pilot on
-     - Own rows tank_gate_stress and tank_open_switch in R-3: largest gate voltage 1.154 / 1.078 / 1.217 V, open-switch margin 0.404 / 0.546 / 0.266 V at typical / slow_cold / fast_hot, read in the settled window by mounch.tanks. Centre gain 2.38 / 2.67 / 2.20 dB, selectivity 7.32 / 7.53 / 6.66 dB. Fast_hot selectivity is 0.66 dB under typical, against 0.5 dB (open). The fast, hot, 1.08 V case has not been run.
+     - Own rows tank_gate_stress and tank_open_switch in R-4: largest gate voltage 1.154 / 1.078 / 1.217 V, open-switch margin 0.399 / 0.546 / 0.266 V at typical / slow_cold / fast_hot, read in the settled window by mounch.tanks. Centre gain 2.38 / 2.66 / 2.20 dB, selectivity 7.33 / 7.53 / 6.66 dB. Fast_hot selectivity is 0.66 dB under typical, against 0.5 dB (open). The fast, hot, 1.08 V case has not been run.
    * - R2
      - Only the notch branch carries the tank's switch and trim capacitance, so the branches differ by 9 to 17 degrees at 850 MHz and the null floor is 11 to 16 dB.
      - fatal
@@ -34,7 +34,7 @@ result now.
      - fatal
      - PMOS headers mirrored from one bias reference, gates decoupled to vdd.
      - gm_gain bench (schematic); supply bench
-     - With 1 nF on each group's supply, gm1 moves 0.024 / 0.25 / 0.010% per 10 mV at 50 MHz (typical / slow_cold / fast_hot) and 0.14% at ss, 1.08 V, 85 C. Supply row with 4 mismatch samples in R-3: 44.8 to 45.0 dB at typical, 43.2 to 43.4 dB at slow_cold and 40.5 to 42.5 dB at fast_hot, against 35 (met).
+     - With 1 nF on each group's supply, gm1 moves 0.035 / 0.30 / 0.010% per 10 mV at 50 MHz (typical / slow_cold / fast_hot) and 0.17% at ss, 1.08 V, 85 C (gm_gain on the netlist of R-4, outside CI). Supply row with 4 mismatch samples in R-4: 43.5 to 43.9 dB at typical, 41.9 to 42.7 dB at slow_cold and 39.2 to 41.1 dB at fast_hot, against 35 (met).
    * - R4
      - Near the null a square-law rectifier moves by microvolts per step, so comparator offset and hold pedestal decide and the search runs off.
      - fatal
@@ -46,31 +46,31 @@ result now.
      - serious
      - 1.2 GHz low-pass in the preamp (16.2 dB at 2550 MHz against 25.4 dB at 850 MHz).
      - pilot-only calibration path at best - 4 to best + 4 (make review-r5)
-     - Built, not yet run on this circuit (pending).
+     - Run at typical outside CI on the netlist of R-4 (estimate 17.18): the residue is lowest at code 17 (-26.3 dB) and the held detector at code 18 (0.30845 V against 0.30863 V at code 17), one step apart (unmet, pending). The held value falls by 5.6 mV from code 14 to 17, but by only 0.18 mV between 17 and 18. Not run at slow_cold and fast_hot.
    * - R6
      - Divider-biased tails starve at slow_cold and the gain falls to 6 to -13 dB.
      - serious
      - Tails and headers mirrored from one current reference; gm_unit L for Vtn + abs(Vtp) of 0.85 V or less at ss, -40 C.
      - gm_threshold and dda_bias benches (schematic)
-     - Own row inverter_threshold: L = 0.35 um gives 0.833 V at slow_cold (R-3). Amplifier tail 1121 / 742 / 1586 uA a pair and gain 4.57 / 3.93 / 3.85 dB at typical / slow_cold / fast_hot (dda_bias).
+     - Own row inverter_threshold: L = 0.35 um gives 0.833 V at slow_cold (R-3 and R-4). Amplifier tail 1558 / 1030 / 2206 uA a pair and gain 5.96 / 5.60 / 4.46 dB at typical / slow_cold / fast_hot (dda_bias on the netlist of R-4, outside CI).
    * - R7
      - From code 16 only codes 1 to 31 are reachable, and the first hold after a cold start came before the circuit had settled.
      - serious
      - Settle wait W0 after reset, start and preset, and a final extra step of 1.
      - logic bench (Verilator); whole bench
-     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-3, the early and late holds differ by 0.67 mV against a decision quantity of -0.31 mV, 2.2 times it against 10% (unmet, pending). It has not been run at slow_cold and fast_hot.
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-3, the early and late holds differ by 0.67 mV against a decision quantity of -0.31 mV, 2.2 times it against 10% (unmet, pending). It has not been run on the netlist of R-4, nor at slow_cold and fast_hot.
    * - R8
      - The benches total 217 CPU minutes, over the CI limit on 2 cores.
      - serious
      - Short transients, faults only on short benches, reltol 1e-3 where a typical run agrees within 0.5 dB.
      - make cpu-rate; CI timing
-     - R-3 took 127 CPU minutes, within the 150-minute target, and the whole bench 24 to 31 a corner (see R13). reltol 1e-3 agreed with 1e-4 within 0.11 dB on one typical supply run. A full run on 2 cores has not been timed (pending).
+     - R-3 took 127 CPU minutes, within the 150-minute target, and the whole bench 24 to 31 a corner. R-4 took 308 CPU minutes on a machine about 2.4 times slower (see R13). reltol 1e-3 agreed with 1e-4 within 0.11 dB on one typical supply run. A full run on 2 cores has not been timed (pending).
    * - S1
      - A dead or inverted calibration path still passes the whole-circuit rows, since the bench presets the estimated best code.
      - serious
      - The whole bench presets the code one step from the estimate (above it at slow_cold, below it elsewhere), and the row calibration_direction fails unless the logic leaves the estimated best code.
      - whole bench; row calibration_direction
-     - Held in R-3 at typical (16 to 17) and slow_cold (18 to 17). At fast_hot the logic kept the preset 17 against an estimate of 17.74 (open, see R12).
+     - Held in R-4 at typical (16 to 17) and slow_cold (18 to 17). At fast_hot the logic kept the preset 17 against an estimate of 17.74 (open, see R12).
    * - S2
      - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
      - fatal
@@ -89,7 +89,7 @@ Review of the first circuit
 
 The first whole circuit was read by one reviewer with no part in it, who ran the block benches again
 at the three corners. Its six findings (R9 to R14) are kept here with the run that covers each. Runs
-named R-3 are the clean-clone signoff run of the README, and R-2 the one before it.
+named R-4 are the clean-clone signoff run of the README, and R-3 and R-2 the ones before it.
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +106,31 @@ named R-3 are the clean-clone signoff run of the README, and R-2 the one before 
      - fatal
      - No saturated current source fits at ss and 1.08 V (four directions, one run each, in the design notes). The header stays, and a 1 nF NMOS gate capacitor on each group's supply carries the 50 MHz rejection, after its own review (below).
      - gm_gain at the three corners and at ss, 1.08 V, 85 C; supply row
-     - Header margin 13.5 / -80 / 140 mV at typical / slow_cold / fast_hot and -103 mV at the crossing (unmet, out of reach by the analysis in the notes). gm1 22.73 / 17.75 / 24.30 mS and 17.14 mS at the crossing, 2.1 dB under typical at slow_cold (unmet). Gain modulation per 10 mV at 50 MHz 0.024 / 0.25 / 0.010% for gm1 and at most 0.14% for gm2 (met). Supply row in R-3.
+     - On the netlist of R-4 (gm_gain outside CI), with gm1's current 15% higher for gain: gm1 header margin -9 / -87 / +107 mV at typical / slow_cold / fast_hot and -115 mV at the crossing, gm2 headers +14 / -80 / +141 mV and -103 mV (unmet, out of reach by the analysis in the notes). gm1 23.85 / 18.25 / 25.45 mS and 17.69 mS at the crossing, 2.3 dB under typical at slow_cold (unmet). Gain modulation per 10 mV at 50 MHz 0.035 / 0.30 / 0.010% for gm1 and at most 0.11% for gm2 (met). Supply row in R-4.
    * - R10
      - The reference branch's replica scaled V_r down by the tank's centre loss (3.7 dB), so the chain had no gain margin.
      - fatal
-     - Scaling leg removed, the reference branch terminated like the notch branch at code 16, gm2n larger than gm2r (six units against four, after an eight against five trial loaded tank B).
+     - Scaling leg removed, the reference branch terminated like the notch branch at code 16, gm2n larger than gm2r (six units against four, after an eight against five trial loaded tank B). Then the amplifier at seven tail units a pair without its gain resistor, and gm1 at 15% more current in the same units (design notes).
      - supply bench gain without the pilot; whole.gain_db
-     - Chain gain at code 16 without the pilot 12.67 to 12.81 dB at typical in R-3 against 12.37 dB before and the 15 dB target (open). whole.gain_db 12.47 / 8.96 / 11.72 dB in R-3, so the gain row holds at typical only (open). A larger amplifier and gm1 together gave 13.73 dB at 18.2 mW in one typical supply run outside CI (design notes).
+     - Chain gain at code 16 without the pilot 14.46 to 14.63 dB at typical in R-4 (12.67 to 12.81 dB in R-3) against the 15 dB target (open). whole.gain_db 14.37 / 10.98 / 12.80 dB in R-4 (12.47 / 8.96 / 11.72 in R-3): over 14 dB at typical, and the gain row holds at typical and fast_hot, not at slow_cold (open). Power 17.78 mW at typical.
    * - R11
      - The -10 dBm pilot compressed the chain by about 4 dB and the branches differently, so the whole run measured a null of 5 to 8 dB.
      - serious
      - Pilot at -21 dBm. The whole bench prints the gain with and without the pilot, and the desense bench prints the 1 dB blocker level.
      - whole bench; desense bench (make desense); detector bench
-     - Gain with the pilot 0.18 / 0.51 / 0.36 dB under the gain without it in R-3 (0.51 dB at slow_cold is just over 0.5, open). Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open). The desense bench at typical, outside CI on the netlist of R-3, gives tx_desense_dbm = -17.4 dBm (0.24 dB at -21 dBm, 1.51 dB at -15 dBm, and a 0.08 dB rise at -27 dBm). It has not been run at slow_cold and fast_hot.
+     - Gain with the pilot 0.09 / 0.42 / 0.31 dB under the gain without it in R-4, within 0.5 dB at every corner (0.18 / 0.51 / 0.36 dB in R-3). Detector at the -21 dBm residues: no wrong decision without mismatch, one-step margin 0.21 / 0.31 mV at slow_cold / fast_hot, short of the comparator's offset (open). The desense bench outside CI on the netlist of R-4 gives tx_desense_dbm = -16.05 / -14.36 / -15.56 dBm at typical / slow_cold / fast_hot (drops of 0.16 / -0.02 / 0.17 dB at -21 dBm and 1.18 / 0.63 / 1.09 dB at -15 dBm); on the netlist of R-3 it gave -17.4 dBm at typical.
    * - R12
      - The preset lay three steps from a straight-line estimate, the final code two steps from the best, and the typical run stopped before done.
      - serious
      - Estimate fitted in 1/k from the branches driven by the real chain at the pilot level, preset one step off (above at slow_cold, below elsewhere), run until done with the stop sized for the longest path, holds read at each strobe by time.
      - whole bench; row calibration_direction
-     - R-3: estimate 17.13 / 17.14 / 17.74, preset 16 / 18 / 17, final 17 / 17 / 17. Met at typical and slow_cold. At fast_hot the decision quantity was -0.43 mV and the logic kept the preset, one step from the estimate (open, detector margin). Rejection at the final code 40.79 / 36.63 / 34.27 dB. R-2 gave the same codes.
+     - R-4: estimate 17.19 / 17.30 / 17.74, preset 16 / 18 / 17, final 17 / 17 / 17, decision quantity 0.76 / -0.24 / -0.20 mV. Met at typical and slow_cold. At fast_hot the logic kept the preset, one step from the estimate (open, detector margin). Rejection at the final code 40.69 / 36.71 / 34.08 dB. R-2 and R-3 gave the same codes.
    * - R13
      - CI took 224 CPU minutes, over the 2-core limit; the whole bench ran at 3 CPU s per simulated ns with the logic bridged in.
      - serious
      - Clock, reset and constant inputs of the logic as a digital source, so only cmp crosses an adc_bridge. Supply window cut to 40 ns, since every tone and LO product lies on a 25 MHz grid.
      - make cpu-rate; timed clean-clone signoff run
-     - Each group's headers and supply capacitor drawn as one device each (48 fewer MOS instances). R-3 took 127 CPU minutes and 32.0 minutes on 8 cores (R-2: 211 and 57.7). The whole bench took 23.6 / 27.9 / 30.5 CPU minutes at typical / slow_cold / fast_hot, against 20 a corner and 25 for the longest run (open). A 20 ps maximum step saved 8% and moved the rejection by 0.9 dB, so the step stays at 10 ps. The 40 ns supply window agreed with the 160 ns one within 0.02 dB in gain and 0.6 dB in the worst product at typical. make cpu-rate and a 2-core run have not been run on this circuit.
+     - Each group's headers and supply capacitor drawn as one device each (48 fewer MOS instances). R-3 took 127 CPU minutes and 32.0 minutes on 8 cores (R-2: 211 and 57.7). The whole bench took 23.6 / 27.9 / 30.5 CPU minutes at typical / slow_cold / fast_hot, against 20 a corner and 25 for the longest run (open). A 20 ps maximum step saved 8% and moved the rejection by 0.9 dB, so the step stays at 10 ps. The 40 ns supply window agreed with the 160 ns one within 0.02 dB in gain and 0.6 dB in the worst product at typical. R-4 ran on a machine about 2.4 times slower (the power bench on the same circuit took 446 CPU s there against 185 s): 308 CPU minutes and 75.3 minutes on 8 cores, the whole bench 57.8 / 68.1 / 69.8 CPU minutes, with the LO drive's four kit inverters a phase as one m=4 instance. make cpu-rate and a 2-core run have not been run on this circuit.
    * - R14
      - The phase of V_n against V_r drifts with the code (-5.7 / -0.6 / +2.6 degrees at codes 0 / 16 / 31 at slow_cold), so the null floor depends on the best code.
      - serious

@@ -74,10 +74,11 @@ corner named.
 - **Loads in triode at fast_hot (open).** The lift follows vdd, so at fast_hot the outputs drop to
   0.26 V while the loads need about 0.3 V, and the gain is 2.7 dB. We expect a lift that does not
   follow vdd to recover part of it, but it has not been tried.
-- **Gain short of 4 dB (open).** The input devices stay at 150 um, so their drain capacitance is
+- **Gain short of 4 dB.** The input devices stay at 150 um, so their drain capacitance is
   fixed by the notch core's trim centring. The gain is 3.45 dB at typical and 2.98 dB at slow_cold.
   We estimate that 4 dB at 1 GHz needs about 3.2 mW, which the 16 mW budget does not leave. The
-  bandwidth at slow_cold fell from 1.0 GHz to 0.84 GHz with the tail current.
+  bandwidth at slow_cold fell from 1.0 GHz to 0.84 GHz with the tail current. Closed later by seven
+  tail units a pair without the gain resistor (below).
 
 - **Passband gain under 12 dB after the notch re-centring.** The heavier trim load that the real
   drivers needed cut V_r by about 4 dB, and the whole chain fell to 11.1 dB at typical at code 16
@@ -86,19 +87,54 @@ corner named.
   (dda_bias bench, typical). The notch is not affected, since both branches pass through the same
   amplifier. The gain is still short at the other corners (open).
 
-- **Passband short of 15 dB (open).** The chain gives 12.67 to 12.73 dB at typical without the pilot
-  (supply bench, samples 1 and 2, run R-3) against the 15 dB target, and the whole bench 12.47 dB with
-  the pilot against 14 dB. We tried three levers, each once at typical in the supply bench (2 samples,
-  outside CI, not landed):
-  - Seven tail units a pair instead of five (1.54 mA a pair, about 1 mW more) gave 13.35 dB.
-  - With that, an 8 kohm gain resistor (30 um instead of 20 um) gave 13.52 dB.
-  - Twelve gm1 units a side instead of ten (1.2 mW more) gave 12.91 to 13.02 dB. gm1 rises by 20%,
-    but its gates and feedback load tank A, so little of it reaches tank B.
-  - All three together gave 13.73 dB at 18.2 mW (power bench), still 1.3 dB short and over the
-    18 mW budget.
-  The amplifier's gain at 900 MHz is set by gm over its output capacitance, and 40% more tail current
-  bought only 0.65 dB, while the 18 mW budget leaves about 2 mW above the 15.94 mW of today. The
-  missing 1.5 dB has to come from the branches (the reference branch's load and the trim centring).
+- **Passband short of 15 dB.** Run R-3 gave 12.67 to 12.73 dB at typical without the pilot (supply
+  bench, samples 1 and 2) against the 15 dB target, and the whole bench 12.47 dB with the pilot against
+  14 dB. Three levers were tried first, each once at typical in the supply bench (2 samples, outside CI):
+  seven tail units a pair gave 13.35 dB, with an 8 kohm gain resistor 13.52 dB, and with two more gm1
+  units a side 13.73 dB at 18.2 mW. The amplifier was then taken apart in its own bench. At its operating
+  point (typical) each input device has 7.7 mS of gm against 0.67 mS of output conductance, the load
+  0.76 mS. With the resistors that makes about 3.0 mS a side, and with the 0.8 GHz bandwidth about
+  600 fF on each output (our estimate from the operating point), so the gain at 900 MHz is set by
+  gm over capacitance, and every device change that adds capacitance loses more than it saves in
+  conductance. dda_bias at typical, gain at 900 MHz into the LNA load with 100 fF for the envelope:
+
+  | Amplifier | Gain | Power |
+  |---|---|---|
+  | R-3: five tail units, 5.3 kohm gain resistor, 10 kohm pull-up | 4.57 dB | 2.69 mW |
+  | Input pairs at L = 0.2 um with the same W/L | 4.00 dB | 2.69 mW |
+  | Loads at L = 0.5 um with the same W/L | 4.31 dB | 2.70 mW |
+  | Input pairs 100 um wide | 4.15 dB | 2.68 mW |
+  | No gain resistor | 5.07 dB | 2.69 mW |
+  | Seven tail units | 5.32 dB | 3.72 mW |
+  | Seven tail units, no gain resistor | 5.81 dB | 3.72 mW |
+  | The same with an 8 kohm pull-up, outputs back at 0.32 V (chosen) | 5.96 dB | 3.74 mW |
+  | Eight tail units, no gain resistor | 5.89 dB | 4.24 mW |
+  | Chosen, with 200 um input pairs | 6.07 dB | 3.75 mW |
+
+  The 200 um pairs were not taken: 0.1 dB does not pay for the gate capacitance that they add on the
+  branch outputs, where it moves the trim centring. The gain resistor only bought bandwidth that the channel does not need, since both branches pass the
+  same output pole. The chosen amplifier gives 5.96 / 5.60 / 4.46 dB at typical / slow_cold / fast_hot
+  (4.57 / 3.93 / 3.85 before), and its common-mode loop keeps 68.7 degrees or more. The chain was then
+  run with it at typical (supply bench, 2 samples, outside CI):
+
+  | Chain | Gain at code 16 | Power |
+  |---|---|---|
+  | Chosen amplifier | 14.02 to 14.05 dB | 16.99 mW |
+  | and an eighth tail unit a pair | 14.22 to 14.26 dB | about 17.5 mW (estimated) |
+  | and two more gm1 units a side | 14.25 to 14.30 dB | about 18.2 mW (estimated) |
+  | and 20% more current in the ten gm1 units | 14.64 to 14.66 dB | about 18.2 mW (estimated) |
+  | and 25% more current in gm2r and gm2n | 14.71 to 14.74 dB | about 18.5 mW (estimated) |
+  | and 15% more current in the ten gm1 units (chosen) | 14.51 to 14.55 dB | 17.78 mW |
+
+  gm1 gains more from current than from units, because each unit's gate and drain capacitance loads
+  tanks A and B. The gm1 header is now 2300 um for 5.75 mA, which gives gm1 23.85 / 18.25 / 25.45 mS
+  at typical / slow_cold / fast_hot (22.73 / 17.75 / 24.30 before). Its header then sits 9 mV inside
+  triode at typical (13.5 mV over saturation before), and gm1 moves 0.035% per 10 mV at 50 MHz there,
+  so the supply capacitor still carries the rejection. The power estimates above scale the power bench
+  by the added group and tail currents; only the chosen line was run in the power bench. Run R-4 then
+  gave 14.37 dB at typical in the whole bench with the pilot (14.46 dB without it) and 14.46 to 14.63 dB
+  in the supply bench, at 17.78 mW. The 15 dB target without the pilot is still 0.4 dB away, and
+  slow_cold reads 10.98 dB against the 12 dB row (open).
 
 ## Tanks and notch core
 
@@ -223,7 +259,11 @@ corner named.
 ## Benches
 
 - **LO drive too weak.** One sg13g2_buf_16 per phase could not slew 1 pF at 900 MHz, and the gate
-  never reached vdd. Each phase is now driven by four sg13g2_inv_16 in parallel.
+  never reached vdd. Each phase is now driven by four sg13g2_inv_16 in parallel. They are one kit
+  instance with m=4: a small deck into 1 pF at typical gave the same falling and rising edge times
+  (to the picosecond) and supply current as four instances. The power bench at typical took 421 CPU s
+  with it (and with this round's amplifier and gm1) against 460 s before, both while other runs shared
+  the machine.
 - **XSPICE bridges slow the whole circuit.** With the adc_bridge into the logic in place, the whole
   circuit took about 3 CPU s per simulated ns and twice the time points of the same deck without it
   (about 1.2 s per ns), even with every bridged input held constant. The whole bench therefore runs the
@@ -244,7 +284,14 @@ corner named.
   0.51 / 0.36 dB of the gain without it (run R-2), but one trim step then moves the held residue by only
   0.1 to 0.4 mV, under the comparator's offset. At fast_hot the logic kept the preset 17 against an
   estimate of 17.74 with a decision quantity of 0.43 mV. The preamp needs more gain before the pilot can
-  serve both ends (open).
+  serve both ends (open). With the amplifier's extra gain run R-4 gave decision quantities of 0.76 /
+  -0.24 / -0.20 mV at typical / slow_cold / fast_hot, and fast_hot still kept the preset.
+- **Detector minimum one step above the residue's (open).** The R5 bench at typical (outside CI, netlist
+  of R-4) holds each code from 13 to 21 as the search does. The residue is lowest at code 17 (-26.3 dB)
+  and the held value at code 18 (0.30845 V against 0.30863 V at 17). Near the null the residue's
+  magnitude hardly moves with a step, since the phase error between the branches sets its floor: the
+  held value falls 5.6 mV from code 14 to 17 but only 0.18 mV from 17 to 18, which a small bias in the
+  detector then outweighs. A flatter phase over the code (R14) would steepen the minimum.
 - **Whole bench over its CPU budget.** With the logic's clock, reset and preset as a digital source only
   cmp crosses an adc_bridge, and the estimate runs in the same deck as the calibration. R-2 still took
   39 / 47 / 49 CPU minutes at typical / slow_cold / fast_hot against 20. An earlier version of the
@@ -258,6 +305,8 @@ corner named.
   the 20 minutes a corner (open). After R-3 the source areas and perimeters of the folded devices were
   recomputed for one row of shared diffusion (3 to 4% smaller than ten times the old ones). Every one of
   those sources sits on its own bulk, so the junction carries no voltage and the figures do not move.
+  Run R-4 ran on a machine about 2.4 times slower (the power bench on the netlist of fb31c8f took 446 CPU s
+  there against 185 s), and the whole bench took 57.8 / 68.1 / 69.8 CPU minutes (open).
 - **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
   window is now 40 ns after a 90 ns settle instead of 160 ns. One typical run agreed with the 160 ns
   window within 0.02 dB in gain and 0.6 dB in the worst product (950 MHz). The 850 MHz product read
