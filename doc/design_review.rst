@@ -58,7 +58,7 @@ result now.
      - serious
      - Settle wait W0 after reset, start and preset, and a final extra step of 1.
      - logic bench (Verilator); whole bench
-     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-3, the early and late holds differ by 0.67 mV against a decision quantity of -0.31 mV, 2.2 times it against 10% (unmet, pending). It has not been run on the netlist of R-4, nor at slow_cold and fast_hot.
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-4, the early and late holds of preset 16 differ by 0.66 mV against a settled decision quantity of -0.04 mV (16 against 17), 17.6 times it against 10% (unmet, pending); on the netlist of R-3 they differed by 0.67 mV against -0.31 mV. It has not been run at slow_cold and fast_hot.
    * - R8
      - The benches total 217 CPU minutes, over the CI limit on 2 cores.
      - serious

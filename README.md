@@ -66,6 +66,9 @@ of commit fb31c8f took 446 CPU s here against 185 s there on the same circuit, s
 minutes, whole bench 23.6 to 30.5 a corner) for the same work. Both are over the budgets of 20 CPU
 minutes a corner for the whole bench, and R-4 is over 150 CPU minutes in all (pending). A run on 2 cores
 has not been timed; at 308 CPU minutes it would take over 150 minutes on 2 cores of this machine.
+A second clean-clone `.ci/run` on commit 2426bf5, which changed only documents and pending text, gave
+the same values in every row, SIGNOFF OPEN, in 65.7 minutes of wall time and 281 CPU minutes (whole
+bench 52.2 / 61.5 / 62.8), with one review run sharing the machine for most of it.
 
 ### Block gains
 

@@ -279,7 +279,9 @@ corner named.
 - **First hold not settled against a tiny step (open).** The R7 bench at typical (outside CI, netlist
   of run R-3) holds the first code early on a cold chain and again late. The two holds differ by
   0.67 mV, while the decision quantity is only -0.31 mV, so the early hold is not usable until the
-  detector gains margin.
+  detector gains margin. On the netlist of R-4 the holds differ by 0.66 mV and the settled decision
+  between codes 16 and 17 is -0.04 mV. The whole bench's 0.76 mV at typical in R-4 may therefore come
+  more from a hold that had not settled than from the step; the two have not been separated.
 - **Pilot too weak for the detector.** The -21 dBm pilot keeps the gain with the pilot within 0.18 /
   0.51 / 0.36 dB of the gain without it (run R-2), but one trim step then moves the held residue by only
   0.1 to 0.4 mV, under the comparator's offset. At fast_hot the logic kept the preset 17 against an
