@@ -2,8 +2,10 @@ Comparator offset from a slow differential ramp, one decision per strobe
 
 .param tclk=17.7778n edge=80p span=30m steps=120
 
-* SUPPLY
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
+Xbias vdd 0 vbp vbn vlo bias
+Vcal cal_en 0 {vdd}
 
 * INPUTS
 * Common mode near the held voltages; the difference ramps from -span/2 to
@@ -23,7 +25,7 @@ Vsw sw_src 0 {swap*vdd}
 Xbs strobe st_src vdd 0 sg13g2_buf_1
 Xbw swap_in sw_src vdd 0 sg13g2_buf_1
 
-Xcmp vdd 0 in_a in_b strobe swap_in cmp comparator
+Xcmp vdd 0 vbn cal_en in_a in_b strobe swap_in cmp comparator
 
 .param swap=0
 .control

@@ -49,7 +49,7 @@ Xbw swap sw_src vdd 0 sg13g2_buf_1
 
 * DETECTOR
 Xenv vdd 0 vbp vbn cal_en in_p in_n sample_a sample_b hold_a hold_b envelope
-Xcmp vdd 0 hold_a hold_b strobe swap cmp comparator
+Xcmp vdd 0 vbn cal_en hold_a hold_b strobe swap cmp comparator
 
 .control
 set num_threads=1

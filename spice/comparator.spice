@@ -1,4 +1,4 @@
-.subckt comparator vdd vss in_a in_b strobe swap cmp
+.subckt comparator vdd vss vbn cal_en in_a in_b strobe swap cmp
 
 * CONTROL INVERTERS
 Xisw_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; four switch gates, a full cycle to settle

@@ -20,7 +20,7 @@ Xdda vdd vss vbp ref_p ref_n notch_p notch_n out_p out_n dda
 
 * CALIBRATION PATH
 Xenvelope vdd vss vbp vbn cal_en out_p out_n sample_a sample_b hold_a hold_b envelope
-Xcomparator vdd vss hold_a hold_b strobe swap cmp comparator
+Xcomparator vdd vss vbn cal_en hold_a hold_b strobe swap cmp comparator
 
 * ESTIMATED WIRE LOADS
 * Routing between blocks, about 0.2 fF/um over the expected lengths; not kit devices, since they stand for metal.
