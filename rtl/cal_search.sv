@@ -22,6 +22,11 @@ module cal_search #(
   // W0 covers the 1000 ns start-up of the self-biased blocks (57 cycles at
   // 17.78 ns) plus one W for the detector, with 7 cycles spare.
 
+  // Each hold tracks the rectifier whenever it is not holding a value for a
+  // decision: both through SETTLE, hold A through WAIT_A and SAMPLE_A, hold B
+  // everywhere but the strobes. A hold then opens settled, and hold B moves
+  // from the kept code's residue to the trial's, one step, before it opens.
+
   localparam int CountBits = $clog2(W0 > W ? W0 + 1 : W + 1) + 1;
   localparam logic [2:0] LastStep = 3'd4;
 
@@ -78,8 +83,8 @@ module cal_search #(
       start_seen   <= 1'b0;
       preset_seen  <= 1'b0;
       trim         <= 5'd16;
-      sample_a     <= 1'b0;
-      sample_b     <= 1'b0;
+      sample_a     <= 1'b1;
+      sample_b     <= 1'b1;
       strobe       <= 1'b0;
       swap         <= 1'b0;
       cal_en       <= 1'b1;
@@ -95,8 +100,8 @@ module cal_search #(
         code       <= preset_en ? preset_code : 5'd16;
         trim       <= preset_en ? preset_code : 5'd16;
         down       <= 1'b0;
-        sample_a   <= 1'b0;
-        sample_b   <= 1'b0;
+        sample_a   <= 1'b1;
+        sample_b   <= 1'b1;
         strobe     <= 1'b0;
         swap       <= 1'b0;
         cal_en     <= 1'b1;
@@ -107,9 +112,8 @@ module cal_search #(
         case (state)
           SETTLE, WAIT_A: begin
             if (count == CountBits'(state == SETTLE ? W0 - 1 : W - 1)) begin
-              state    <= SAMPLE_A;
-              count    <= '0;
-              sample_a <= 1'b1;
+              state <= SAMPLE_A;
+              count <= '0;
             end
           end
 
@@ -132,9 +136,8 @@ module cal_search #(
 
           WAIT_B: begin
             if (count == CountBits'(W - 1)) begin
-              state    <= SAMPLE_B;
-              count    <= '0;
-              sample_b <= 1'b1;
+              state <= SAMPLE_B;
+              count <= '0;
             end
           end
 
@@ -168,9 +171,10 @@ module cal_search #(
             count  <= '0;
 
             if (!better && !down && down_ok) begin
-              state <= WAIT_B;
-              down  <= 1'b1;
-              trim  <= down_code[4:0];
+              state    <= WAIT_B;
+              down     <= 1'b1;
+              trim     <= down_code[4:0];
+              sample_b <= 1'b1;
             end else begin
               if (better) code <= trim;
 
@@ -181,9 +185,10 @@ module cal_search #(
                 done   <= 1'b1;
               end else begin
                 step_index <= step_index + 1'b1;
+                sample_a   <= 1'b1;
+                sample_b   <= 1'b1;
                 if (better) begin
-                  state    <= SAMPLE_A;
-                  sample_a <= 1'b1;
+                  state <= SAMPLE_A;
                 end else begin
                   state <= WAIT_A;
                   trim  <= code;

@@ -36,10 +36,15 @@ module tb_cal_search;
 
   // HOLDS AND COMPARATOR
   int hold_a, hold_b;
-  int since_trim;        // cycles since the trim last changed
+  logic [4:0] code_a, code_b;  // trim codes that the holds carry
+  int since_trim;              // cycles since the trim last changed
+  int closed_a, closed_b;      // cycles each hold has been tracking
   int settle_errors;
   int stable_at_hold;
   int overlap_errors;
+  int track_errors;            // a hold opened without tracking long enough
+  int pair_errors;             // a strobe compared other codes than the kept one and the trial
+  int first_open_a;
   logic [4:0] trim_last;
   logic sample_a_last, sample_b_last;
 
@@ -52,21 +57,38 @@ module tb_cal_search;
     // during its last closed cycle, which must follow W settled cycles.
     if (sample_a) begin
       hold_a <= residue(trim);
+      code_a <= trim;
       stable_at_hold <= since_trim;
     end
     if (sample_b) begin
       hold_b <= residue(trim);
+      code_b <= trim;
       stable_at_hold <= since_trim;
     end
+    closed_a <= sample_a ? closed_a + 1 : 0;
+    closed_b <= sample_b ? closed_b + 1 : 0;
+
     if ((sample_a_last && !sample_a) || (sample_b_last && !sample_b)) begin
       // The count lags the trim by two edges.
       if (stable_at_hold + 2 < W + SAMPLE) settle_errors <= settle_errors + 1;
     end
+    // Hold B tracks at least through a wait and a sample before it opens, and
+    // hold A at least through a sample.
+    if (sample_b_last && !sample_b && closed_b < W + SAMPLE) track_errors <= track_errors + 1;
+    if (sample_a_last && !sample_a && closed_a < SAMPLE) track_errors <= track_errors + 1;
+    if (sample_a_last && !sample_a && first_open_a < 0) first_open_a <= cycle;
     sample_a_last <= sample_a;
     sample_b_last <= sample_b;
 
-    if ((sample_a && sample_b) || (strobe && (sample_a || sample_b)))
-      overlap_errors <= overlap_errors + 1;
+    if (strobe && (sample_a || sample_b)) overlap_errors <= overlap_errors + 1;
+  end
+
+  int cycle;
+  always @(posedge clk) cycle <= rst_n ? cycle + 1 : 0;
+
+  // Hold A carries the kept code and hold B the trial at every strobe.
+  always @(posedge strobe) begin
+    if (code_a != dut.code || code_b != trim || code_a == code_b) pair_errors <= pair_errors + 1;
   end
 
   // Ideal latch with an optional input offset: the output follows the
@@ -98,15 +120,17 @@ module tb_cal_search;
     @(negedge clk) rst_n = 1'b1;
 
     cycles = 0;
-    first_sample = -1;
     settle_errors = 0;
     overlap_errors = 0;
+    track_errors = 0;
+    pair_errors = 0;
+    first_open_a = -1;
     while (!done && cycles < Timeout) begin
       @(posedge clk);
       #1;
       cycles++;
-      if (sample_a && first_sample < 0) first_sample = cycles;
     end
+    first_sample = first_open_a - SAMPLE;
 
     // After done nothing may toggle.
     ok = done && !cal_en && int'(trim) >= low && int'(trim) <= high;
@@ -119,9 +143,10 @@ module tb_cal_search;
 
     // The first hold after reset must wait out the analog start-up and one detector settling time.
     if (!use_preset && first_sample < Startup + W) ok = 1'b0;
-    if (settle_errors != 0 || overlap_errors != 0) ok = 1'b0;
+    if (settle_errors != 0 || overlap_errors != 0 || track_errors != 0 || pair_errors != 0) ok = 1'b0;
 
-    $display("%-28s best %5.1f  code %2d  cycles %4d  first %0d settle %0d overlap %0d %s", name, best_half / 2.0, trim, cycles, first_sample, settle_errors, overlap_errors,
+    $display("%-28s best %5.1f  code %2d  cycles %4d  first %0d settle %0d overlap %0d track %0d pair %0d %s", name,
+             best_half / 2.0, trim, cycles, first_sample, settle_errors, overlap_errors, track_errors, pair_errors,
              ok ? "pass" : "FAIL");
     if (ok) passed++;
     else failed++;
