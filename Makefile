@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
-.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 desense clean
+.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 review-phase desense clean
 
 all: cosim
 
@@ -26,7 +26,7 @@ cpu-rate: deps cosim
 # Review runs outside CI, at the three corners: the block benches that no row names, the detector
 # minimum against the residue minimum (review finding R5), the first hold after a cold start against
 # a settled one (R7), and the blocker level that desensitises the passband by 1 dB
-review: review-blocks review-r5 review-r7 desense
+review: review-blocks review-r5 review-r7 review-phase desense
 
 review-blocks: deps cosim
 	signoff sim $(CONFIG) gm_gain tank_b branch dda_bias detector comparator_offset logic_cosim --corner typical,slow_cold,fast_hot -j 3 --out build/review_blocks
@@ -37,6 +37,11 @@ review-r5: deps cosim
 
 review-r7: deps cosim
 	signoff sim $(CONFIG) review_r7 --corner typical,slow_cold,fast_hot -j 3 --out build/review_r7
+
+# Decisions between neighbouring codes around the best, at four phases of the pilot against the 850 MHz
+# LO. Each corner runs its four phases at once.
+review-phase: deps cosim
+	signoff sim $(CONFIG) review_phase --corner typical,slow_cold,fast_hot -j 2 --out build/review_phase
 
 desense: deps
 	signoff sim $(CONFIG) desense --corner typical,slow_cold,fast_hot -j 3 --out build/desense

@@ -9,7 +9,8 @@ import whole  # noqa: E402
 from mounch import figures, spectrum  # noqa: E402
 
 # CODE SWEEP
-# Each code is held as the search holds it: W cycles to settle, then hold A closed for SAMPLE cycles.
+# Each code is held as the search holds it: hold A tracks through the W cycles of the wait and the
+# SAMPLE cycles of the sample, and opens when the code changes.
 SPAN = 4
 SETTLE_CYCLES = 8
 SAMPLE_CYCLES = 4
@@ -24,7 +25,7 @@ def sweep(env, folder, codes):
     stop = starts[-1] + segment + 2e-9
     points = ["0 0"]
     for start in starts:
-        opens, closes = start + SETTLE_CYCLES * period, start + segment - 1e-9
+        opens, closes = start + 1e-9, start + segment - 1e-9
         points += [f"{opens:.6g} 0", f"{opens + 80e-12:.6g} {vdd}", f"{closes:.6g} {vdd}", f"{closes + 80e-12:.6g} 0"]
     nodes = "v(out_p) v(out_n) v(emf_p) v(emf_n) v(xdut.hold_a)"
     lines = [*deck.chip_lines(env), *whole.pilot_lines(figures.emf_of_dbm(whole.PILOT_DBM)),

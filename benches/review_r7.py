@@ -10,10 +10,11 @@ from mounch import figures, spectrum  # noqa: E402
 
 # COLD START AND A SECOND PRESET EDGE
 # The search is preset one step below the estimate straight after the operating point, as a cold chip
-# would be, and holds the preset code on hold A after its settle wait. A second edge with the same
-# code then restarts the wait, so hold A takes the same code again on a settled chain.
-SECOND_EDGE = 16
-RUN_CYCLES = 2 * 16 + 16 + 2   # two preset waits and holds, one trial and its strobes
+# would be, and opens hold A on the preset code after its settle wait (12 cycles) and sample (4). A
+# second edge with the same code, once hold B is tracking the trial, restarts the wait, so hold A
+# opens on the same code again on a settled chain. The trial then runs to its two strobes.
+SECOND_EDGE = 20
+RUN_CYCLES = SECOND_EDGE + 16 + 12 + 4 + 2
 
 
 def cold_start(env, folder, preset):
@@ -26,7 +27,7 @@ def cold_start(env, folder, preset):
     link.symlink_to(library)
     stop = whole.edge(RUN_CYCLES)
     (folder / "stimulus.txt").write_text(whole.stimulus([0, SECOND_EDGE], stop))
-    nodes = "v(xdut.hold_a) v(xdut.hold_b) v(sample_a) v(strobe) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
+    nodes = "v(xdut.hold_a) v(xdut.hold_b) v(sample_a) v(sample_b) v(strobe) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"
     lines = [*deck.chip_lines(env), *whole.pilot_lines(figures.emf_of_dbm(whole.PILOT_DBM)),
              "Vtone_p tone_p 0 0", "Vtone_n tone_n 0 0", deck.DUT, *whole.logic_lines(),
              *(f"Vpreset{bit} pc{bit}_a 0 {vdd * ((preset >> bit) & 1):.4g}" for bit in range(5)),
@@ -48,13 +49,14 @@ def main():
     print(f"code_preset = {preset}")
     wave = cold_start(env, folder, preset)
 
-    samples = figures.rising_edges(wave.time, wave["sample_a"], vdd / 2)
+    openings = figures.falling_edges(wave.time, wave["sample_a"], vdd / 2)
     strobes = figures.rising_edges(wave.time, wave["strobe"], vdd / 2)
-    if len(samples) < 2 or not strobes:
-        raise deck.BenchError(f"the run shows {len(samples)} holds of A and {len(strobes)} strobes")
-    early = figures.value_at(wave, "xdut.hold_a", samples[1] - 1e-9)
-    late = figures.value_at(wave, "xdut.hold_a", strobes[0])
-    decision = 1e3 * (late - figures.value_at(wave, "xdut.hold_b", strobes[0]))
+    if len(openings) < 2 or not strobes:
+        raise deck.BenchError(f"the run shows {len(openings)} openings of hold A and {len(strobes)} strobes")
+    early = figures.value_at(wave, "xdut.hold_a", openings[0] + 1e-9)
+    late = figures.value_at(wave, "xdut.hold_a", openings[1] + 1e-9)
+    decision = 1e3 * (figures.value_at(wave, "xdut.hold_a", strobes[0]) -
+                      figures.value_at(wave, "xdut.hold_b", strobes[0]))
     print(f"hold_early_v = {early:.6g}")
     print(f"hold_late_v = {late:.6g}")
     print(f"hold_settle_mv = {1e3 * (early - late):.4g}")

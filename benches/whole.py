@@ -43,6 +43,9 @@ TONE_SETTLE = {"typical": 90e-9, "slow_cold": 120e-9, "fast_hot": 75e-9}
 PILOT_RAMP = 30e-9
 CLEAN_SETTLE = 10e-9
 
+# Differential input of the envelope's rectifier
+RECTIFIER = ("xdut.xenvelope.fgp", "xdut.xenvelope.fgn")
+
 STEP = 10e-12
 GRID = 5e-12
 PAIRS = {"notch": ("xdut.notch_p", "xdut.notch_n"), "reference": ("xdut.ref_p", "xdut.ref_n"),
@@ -207,7 +210,7 @@ def calibrate(env, folder, side):
     tone = gate(0.0, 2e-9)
     estimate_nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"
     nodes = (f"{estimate_nodes} v(done) v(since) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) "
-             "v(xdut.hold_b) v(strobe) v(sample_a) v(sample_b)")
+             "v(xdut.hold_b) v(strobe) v(sample_a) v(sample_b) " + " ".join(f"v({node})" for node in RECTIFIER))
     lines = [*deck.chip_lines(env), *pilot_lines(figures.emf_of_dbm(PILOT_DBM), pilot),
              f"Btone_p tone_p 0 v = {tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
              f"Btone_n tone_n 0 v = -{tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
@@ -247,10 +250,10 @@ def code_at(wave, moment, vdd):
 
 
 def residue_window(wave, final, vdd):
-    """The window just ahead of the last hold of the final code, whether hold A of the preset or hold B of
-    a trial. The code has settled there, and no tone is on."""
-    holds = sorted(figures.rising_edges(wave.time, wave["sample_a"], vdd / 2) +
-                   figures.rising_edges(wave.time, wave["sample_b"], vdd / 2))
+    """The window just ahead of the last opening of a hold on the final code, whether hold A of the preset
+    or hold B of a trial. The code has settled there, and no tone is on."""
+    holds = sorted(figures.falling_edges(wave.time, wave["sample_a"], vdd / 2) +
+                   figures.falling_edges(wave.time, wave["sample_b"], vdd / 2))
     for moment in reversed(holds):
         end = moment - 1e-9
         if code_at(wave, end, vdd) == final and code_at(wave, end - WINDOW, vdd) == final:
@@ -288,26 +291,44 @@ def main():
             print(f"residue_final_{name}_db = {fitted.residue_db(final + offset) + scale:.4g}")
     print(f"residue_gap_db = {fitted.residue_db(final) - fitted.residue_db(nearest):.4g}")
 
-    # FIRST DECISION
-    strobes = figures.rising_edges(wave.time, wave["strobe"], vdd / 2)
-    if not strobes:
-        raise BenchError("the search never strobed the comparator")
-    held_a, held_b = (figures.value_at(wave, name, strobes[0]) for name in ("xdut.hold_a", "xdut.hold_b"))
-    print(f"hold_a_v = {held_a:.6g}")
-    print(f"hold_b_v = {held_b:.6g}")
-    print(f"decision_mv = {1e3 * (held_a - held_b):.4g}")
+    # HOLDS THROUGH THE DECISIONS
+    # Each decision is two strobes; the first of a down trial's pair is the third strobe.
+    openings, strobes = figures.hold_record(wave, vdd)
+    for name in ("a", "b"):
+        for index, (_, value) in enumerate(openings[name], 1):
+            print(f"hold_{name}_open{index}_v = {value:.6g}")
+    for index, strobe in enumerate(strobes, 1):
+        print(f"hold_a_move_s{index}_mv = {1e3 * strobe.hold_a_move:.4g}")
+        print(f"difference_move_s{index}_mv = {1e3 * strobe.difference_move:.4g}")
+    moved_a, moved_difference = figures.largest_moves(strobes)
+    decision = strobes[0].decision
+    print(f"decision_mv = {1e3 * decision:.4g}")
+    if len(strobes) > 2:
+        print(f"decision_down_mv = {1e3 * strobes[2].decision:.4g}")
+    print(f"hold_a_move_mv = {1e3 * moved_a:.4g}")
+    print(f"difference_move_mv = {1e3 * moved_difference:.4g}")
+    smallest = min(abs(strobe.decision) for strobe in strobes[::2])
+    print(f"hold_move_ratio = {max(abs(moved_a), abs(moved_difference)) / smallest if smallest else math.inf:.4g}")
 
     # GAIN AND REJECTION AT THE CODE THAT THE LOGIC LEFT
     # The residue is read ahead of the final code's hold, with the detector powered, since the tone's
     # start leaves an 850 MHz transient in the notch tank for far longer than the search takes.
     uniform = figures.resample(wave, GRID)
     with_pilot, without, _ = after_done(env["corner"])
-    residue = figures.gain_db(uniform, figures.PILOT, residue_window(uniform, final, vdd), WINDOW)
+    pilot_window = residue_window(uniform, final, vdd)
+    residue = figures.gain_db(uniform, figures.PILOT, pilot_window, WINDOW)
     gain = figures.gain_db(uniform, figures.MAIN, round((done_at + with_pilot) / GRID) * GRID, WINDOW)
     clean = figures.gain_db(uniform, figures.MAIN, round((done_at + without) / GRID) * GRID, WINDOW)
     print(f"gain_db = {gain:.5g}")
     print(f"gain_850_db = {residue:.5g}")
     print(f"rejection_db = {gain - residue:.5g}")
+    print(f"tx_image_db = {figures.tx_image_db(uniform, pilot_window, WINDOW, gain):.4g}")
+    margins, found = figures.image_margins(uniform, *RECTIFIER, pilot_window, WINDOW)
+    for frequency in (figures.PILOT, *figures.IMAGES):
+        print(f"rectifier_{frequency / 1e6:.0f}_dbv = {found[frequency].dbv:.4g}")
+    for frequency, margin in margins.items():
+        print(f"image_margin_{frequency / 1e6:.0f}_db = {margin:.4g}")
+    print(f"image_margin_db = {min(margins.values()):.4g}")
     print(f"gain_no_pilot_db = {clean:.5g}")
     print(f"pilot_desense_db = {clean - gain:.4g}")
     print(f"simulated_ns = {1e9 * wave.time[-1]:.1f}")

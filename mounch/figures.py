@@ -16,6 +16,8 @@ WINDOW = 160e-9
 SUPPLY_WINDOW = 40e-9
 MAIN = 900e6
 PILOT = 850e6
+# The notch tank's staircase images of the pilot (3 and 5 times 850 MHz) and tank B's (4 x 900 - 850 MHz)
+IMAGES = (2550e6, 4250e6, 2750e6)
 SUPPLY_PRODUCTS = (50e6, 850e6, 950e6)
 IIP3_TONES = (1.0e9, 1.1e9)
 SOURCE_OHMS = 100.0
@@ -71,6 +73,23 @@ def rejection(wave, start, length=WINDOW):
     return {"gain_db": gain_main, "gain_850_db": gain_pilot, "rejection_db": gain_main - gain_pilot}
 
 
+def tx_image_db(wave, start, length, passband_gain_db):
+    """Gain from the available pilot to the output's 2550 MHz image, less the passband gain."""
+    emf = available(wave, [PILOT], start, length)[PILOT]
+    image = output(wave, [IMAGES[0]], start, length)[IMAGES[0]]
+    return spectrum.gain_db(image, spectrum.Tone(PILOT, emf.amplitude / 2, emf.phase_deg)) - passband_gain_db
+
+
+def image_margins(wave, positive, negative, start, length):
+    """How far the 850 MHz residue lies above each image at a pair of nodes, in dB, and the tones themselves."""
+    found = spectrum.tones(wave, positive, negative, [PILOT, *IMAGES], start, length)
+    # A residue under a nanovolt is leakage of the window, not a tone.
+    if found[PILOT].amplitude < 1e-9:
+        raise FigureError(f"no 850 MHz residue at {positive}")
+    return {image: spectrum.gain_db(found[PILOT], found[image]) if found[image].amplitude > 0 else math.inf
+            for image in IMAGES}, found
+
+
 def iip3(two_tone, single, start, source_ohms=SOURCE_OHMS):
     """Out-of-band IIP3 from two equal tones at 1.0 and 1.1 GHz. Their 900 MHz product is referred to the input
     by the in-band gain, taken from a second run with a small 900 MHz tone alone."""
@@ -122,6 +141,59 @@ def rising_edges(time, values, level):
     index = np.nonzero(below & (values[1:] >= level))[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return list(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def falling_edges(time, values, level):
+    """Times where values fall through level, interpolated between samples."""
+    return rising_edges(time, -np.asarray(values), -level)
+
+
+@dataclass
+class Strobe:
+    start: float
+    end: float
+    hold_a_move: float     # hold A at the strobe's end less hold A just after its last opening, in V
+    difference_move: float  # (A - B) at the strobe's end less (A - B) just after hold B's last opening, in V
+    decision: float        # A - B as the strobe rises, in V
+
+
+def hold_record(wave, vdd, hold_a="xdut.hold_a", hold_b="xdut.hold_b", after=1e-9):
+    """Each hold's openings with its value just after each, and every strobe with the moves of hold A and of the
+    held difference since the holds last opened. A strobe while a hold is closed, or before both have opened, is
+    refused."""
+    half = vdd / 2
+    opened = {name: falling_edges(wave.time, wave[f"sample_{name}"], half) for name in ("a", "b")}
+    rises = rising_edges(wave.time, wave["strobe"], half)
+    falls = falling_edges(wave.time, wave["strobe"], half)
+    if not rises:
+        raise FigureError("the run has no strobe")
+    values = {name: [(moment, value_at(wave, node, moment + after)) for moment in opened[name]]
+              for name, node in (("a", hold_a), ("b", hold_b))}
+    strobes = []
+    for start in rises:
+        end = next((moment for moment in falls if moment > start), None)
+        if end is None:
+            raise FigureError(f"the strobe at {start * 1e9:.4g} ns never ends")
+        last = {name: max((moment for moment in opened[name] if moment < start), default=None) for name in opened}
+        if None in last.values():
+            raise FigureError(f"the strobe at {start * 1e9:.4g} ns comes before both holds have opened")
+        for name in ("a", "b"):
+            if value_at(wave, f"sample_{name}", start) > half or value_at(wave, f"sample_{name}", end) > half:
+                raise FigureError(f"hold {name.upper()} is closed during the strobe at {start * 1e9:.4g} ns")
+        a_open, b_open = (value_at(wave, node, last[name] + after) for name, node in (("a", hold_a), ("b", hold_b)))
+        a_end, b_end = value_at(wave, hold_a, end), value_at(wave, hold_b, end)
+        a_then = value_at(wave, hold_a, last["b"] + after)
+        strobes.append(Strobe(start, end, a_end - a_open, (a_end - b_end) - (a_then - b_open),
+                              value_at(wave, hold_a, start) - value_at(wave, hold_b, start)))
+    return values, strobes
+
+
+def largest_moves(strobes):
+    """The largest move of hold A and of the held difference over the strobes, by size, with their signs."""
+    if not strobes:
+        raise FigureError("no strobes to read")
+    return (max((strobe.hold_a_move for strobe in strobes), key=abs),
+            max((strobe.difference_move for strobe in strobes), key=abs))
 
 
 def value_at(wave, name, moment):

@@ -218,3 +218,86 @@ def test_lowest_codes_refuses_unmatched_codes():
         figures.lowest_codes({10: 0.3, 11: 0.2}, {10: 0.01})
     with pytest.raises(FigureError, match="not a number"):
         figures.lowest_codes({10: 0.3, 11: math.nan}, {10: 0.01, 11: 0.02})
+
+
+# HOLDS THROUGH THE STROBES
+
+def step(level, moment, before=0.0):
+    return lambda time: np.where(time < moment, before, level)
+
+
+def hold_wave(kicks, vdd=1.2):
+    """Hold A opens at 100 ns and hold B at 200 ns; each (strobe start, kick on A, kick on B) strobes for 10 ns
+    and moves the holds by its kicks halfway through."""
+    hold_a = [lambda t: 0.30 + 0 * t]
+    hold_b = [lambda t: 0.31 + 0 * t]
+    strobe = [lambda t: 0 * t]
+    for start, kick_a, kick_b in kicks:
+        hold_a.append(step(kick_a, start + 5e-9))
+        hold_b.append(step(kick_b, start + 5e-9))
+        strobe.append(lambda t, s=start: np.where((t >= s) & (t < s + 10e-9), vdd, 0.0))
+    return wave_of({"sample_a": step(0.0, 100e-9, vdd), "sample_b": step(0.0, 200e-9, vdd),
+                    "xdut.hold_a": add(*hold_a), "xdut.hold_b": add(*hold_b), "strobe": add(*strobe)}, stop=300e-9)
+
+
+def test_hold_record_reads_openings_and_moves():
+    values, strobes = figures.hold_record(hold_wave([(210e-9, 0.5e-3, -0.2e-3)]), 1.2)
+    assert [moment for moment, _ in values["a"]] == pytest.approx([100e-9], abs=20e-12)
+    assert values["b"][0][1] == pytest.approx(0.31)
+    only = strobes[0]
+    assert only.hold_a_move == pytest.approx(0.5e-3, abs=1e-9)
+    assert only.difference_move == pytest.approx(0.7e-3, abs=1e-9)
+    assert only.decision == pytest.approx(-0.01, abs=1e-9)
+
+
+# Kicks add up from strobe to strobe, so hold A ends 0.1 and -0.3 mV from its opening, or -0.4 and -0.3 mV.
+@pytest.mark.parametrize("kicks, largest", [
+    ([(210e-9, 0.1e-3, 0.0), (240e-9, -0.4e-3, 0.0)], -0.3e-3),
+    ([(210e-9, -0.4e-3, 0.0), (240e-9, 0.1e-3, 0.0)], -0.4e-3),
+])
+def test_largest_move_in_either_order(kicks, largest):
+    _, strobes = figures.hold_record(hold_wave(kicks), 1.2)
+    moved_a, moved_difference = figures.largest_moves(strobes)
+    assert moved_a == pytest.approx(largest, abs=1e-9)
+    assert moved_difference == pytest.approx(largest, abs=1e-9)
+
+
+def test_hold_record_refuses_a_run_without_strobes():
+    with pytest.raises(FigureError):
+        figures.hold_record(hold_wave([]), 1.2)
+
+
+def test_hold_record_refuses_a_strobe_before_the_holds_open():
+    with pytest.raises(FigureError):
+        figures.hold_record(hold_wave([(150e-9, 0.0, 0.0)]), 1.2)
+
+
+def test_hold_record_refuses_a_missing_hold():
+    wave = hold_wave([(210e-9, 0.0, 0.0)])
+    del wave.signals["v(xdut.hold_b)"]
+    with pytest.raises((FigureError, SpectrumError, KeyError)):
+        figures.hold_record(wave, 1.2)
+
+
+# IMAGES
+
+def test_image_margins_against_the_residue():
+    side = add(tone(0.5e-3, 850e6), tone(5e-3, 2550e6), tone(1.5e-3, 4250e6), tone(0.25e-3, 2750e6))
+    wave = wave_of({"rect_p": side, "rect_n": lambda t: -side(t)})
+    margins, found = figures.image_margins(wave, "rect_p", "rect_n", START, 20e-9)
+    assert margins[2550e6] == pytest.approx(-20.0, abs=0.01)
+    assert margins[4250e6] == pytest.approx(-9.54, abs=0.01)
+    assert margins[2750e6] == pytest.approx(6.02, abs=0.01)
+    assert found[850e6].amplitude == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_image_margins_refuse_a_silent_residue():
+    wave = wave_of({"rect_p": tone(5e-3, 2550e6), "rect_n": lambda t: 0 * t})
+    with pytest.raises(FigureError):
+        figures.image_margins(wave, "rect_p", "rect_n", START, 20e-9)
+
+
+def test_tx_image_against_the_passband():
+    wave = wave_of(source(0.04, 850e6) | {"out_p": tone(0.002, 2550e6), "out_n": lambda t: 0 * t})
+    # 2 mV of image over 20 mV available is -20 dB, 14 dB of passband gain below that
+    assert figures.tx_image_db(wave, START, 20e-9, 14.0) == pytest.approx(-34.0, abs=0.01)
