@@ -1,44 +1,69 @@
 .subckt comparator vdd vss vbn cal_en in_a in_b strobe swap cmp
 
 * CONTROL INVERTERS
-Xisw_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; four switch gates, a full cycle to settle
-Xisw_p swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; twice the NMOS for equal edges
+Xice_n cal_en_b cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xice_p cal_en_b cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xisw_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xisw_p swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xist_n strobe_b strobe vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the tail and four resets
 Xist_p strobe_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT SWAP
-Xa1n in_a swap_b x1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; low on-resistance, so the kickback current drops little across it
-Xa1p in_a swap x1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; matches the NMOS conductance
-Xb1n in_b swap x1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xb1p in_b swap_b x1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-Xb2n in_b swap_b x2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xb2p in_b swap x2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-Xa2n in_a swap x2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xa2p in_a swap_b x2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* Minimum devices, because they only charge the preamp gates and each edge
+* injects its channel charge into a hold.
+Xa1n in_a swap_b x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xa1p in_a swap x1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xb1n in_b swap x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xb1p in_b swap_b x1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xb2n in_b swap_b x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xb2p in_b swap x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xa2n in_a swap x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xa2p in_a swap_b x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BIAS GATE
+Xgate_n vbn cal_en vbn_l vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xgate_p vbn cal_en_b vbn_l vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoff vbn_l cal_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcbn vbn_l vss cap_cmim w=10u l=10u
+
+* PREAMP BIAS
+Xsink pb vbn_l vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; quarter of the vbn device, 25 uA
+Xpd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xpoff pb cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the tail off without cal_en
+Xcpb pb vdd cap_cmim w=10u l=10u
+
+* PREAMP
+* The pair sits in its own well tied to the common source, which saves the
+* body effect at a 0.6 V hold and 1.08 V supply.
+Xt1 s pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two copies of the diode, 50 uA
+Xt2 s pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp1 p2 x1 s s sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.7u pd=9.36u
+Xp2 p1 x2 s s sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.7u pd=9.36u
+Xr1 p1 vss vss rppd w=1u l=40u b=0  ; about 10 kohm, 0.25 V of output common mode
+Xr2 p2 vss vss rppd w=1u l=40u b=0
 
 * STRONGARM
-* PMOS inputs, because the held voltages sit between 0.25 and 0.6 V.
-Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; weak tail, so the pair runs at low overdrive
-Xin1 n1 x1 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u      ; 32 um2 against threshold mismatch
-Xin2 n2 x2 tail vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u
-Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; latch, 2 um2 against its share of the offset
+Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xin1 n1 p1 tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.85p ad=0.68p ps=5.84u pd=4.68u
+Xin2 n2 p2 tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.85p ad=0.68p ps=5.84u pd=4.68u
+Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xlp2 o2 o1 n2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; latch, half the PMOS width for equal strength
+Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xln2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrs1 o1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; resets in well under half a cycle
+Xrs1 o1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrs2 o2 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrs3 n1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrs4 n2 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT INVERTERS
-Xio1_n r_b o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; equal light loads on both latch outputs
+Xio1_n r_b o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xio1_p r_b o1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xio2_n s_b o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xio2_p s_b o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SR LATCH
 * NAND pair: a high o2 sets q, a high o1 resets it, both low holds.
-Xqp1 q s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum-size latch, speed is not needed
+Xqp1 q s_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xqp2 q q_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xqn1 q s_b qm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xqn2 qm q_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
