@@ -65,11 +65,11 @@ Xcmp2 vdd 0 vbn cal_en hold_a2 hold_b2 strobe swap cmp2 comparator
 .control
 set num_threads=1
 save v(vdd) v(strobe) v(swap) v(hold_a1) v(hold_b1) v(hold_a2) v(hold_b2) v(cmp1) v(cmp2)
-+ v(xcmp1.x1) v(xcmp1.x2) v(xcmp1.p1) v(xcmp1.p2) v(xcmp1.o1) v(xcmp1.o2) v(xcmp1.s)
++ v(xcmp1.x1) v(xcmp1.x2) v(xcmp1.p1) v(xcmp1.p2) v(xcmp1.o1) v(xcmp1.o2) v(xcmp1.s) v(xcmp1.tail)
 + v(xcmp2.p1) v(xcmp2.p2) i(vdd)
 tran 20p 595.6n 0 20p
 wrdata kick_waves.txt v(strobe) v(swap) v(hold_a1) v(hold_b1) v(hold_a2) v(hold_b2) v(cmp1) v(cmp2)
-+ v(xcmp1.x1) v(xcmp1.x2) v(xcmp1.p1) v(xcmp1.p2) v(xcmp1.o1) v(xcmp1.o2) v(xcmp1.s)
++ v(xcmp1.x1) v(xcmp1.x2) v(xcmp1.p1) v(xcmp1.p2) v(xcmp1.o1) v(xcmp1.o2) v(xcmp1.s) v(xcmp1.tail)
 
 * READ POINTS
 * Strobes end at cycles 14, 16, 30 and 32. Each is read 0.3 ns before its

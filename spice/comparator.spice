@@ -35,12 +35,11 @@ Xcpb pb vdd cap_cmim w=10u l=10u
 * PREAMP
 * The pair sits in its own well tied to the common source, which saves the
 * body effect at a 0.6 V hold and 1.08 V supply.
-Xt1 s pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two copies of the diode, 50 uA
-Xt2 s pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp1 p2 x1 s s sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.7u pd=9.36u
-Xp2 p1 x2 s s sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.7u pd=9.36u
-Xr1 p1 vss vss rppd w=1u l=40u b=0  ; about 10 kohm, 0.25 V of output common mode
-Xr2 p2 vss vss rppd w=1u l=40u b=0
+Xt1 s pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; copy of the diode, 25 uA
+Xp1 p2 x1 s s sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; small, since each swap edge shares its gate charge with a hold
+Xp2 p1 x2 s s sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xr1 p1 vss vss rppd w=1u l=80u b=0  ; about 20 kohm, 0.25 V of output common mode
+Xr2 p2 vss vss rppd w=1u l=80u b=0
 
 * STRONGARM
 Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
