@@ -5,7 +5,9 @@ Comparator offset from a slow differential ramp, one decision per strobe
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbn vlo bias
-Vcal cal_en 0 {vdd}
+Vcal cal_src 0 {cal*vdd}
+Xbc cal_en cal_src vdd 0 sg13g2_buf_1
+Vsense vdd vdd_cmp 0
 
 * INPUTS
 * Common mode near the held voltages; the difference ramps from -span/2 to
@@ -25,17 +27,30 @@ Vsw sw_src 0 {swap*vdd}
 Xbs strobe st_src vdd 0 sg13g2_buf_1
 Xbw swap_in sw_src vdd 0 sg13g2_buf_1
 
-Xcmp vdd 0 vbn cal_en in_a in_b strobe swap_in cmp comparator
+Xcmp vdd_cmp 0 vbn cal_en in_a in_b strobe swap_in cmp comparator
 
-.param swap=0
+.param swap=0 cal=1
 .control
 set num_threads=1
-save v(cmp) v(diff) v(vdd)
+let tclk = 17.7778e-9
+let tclk_low_from = 10.25*tclk
+let tclk_low_to = 10.45*tclk
+save v(cmp) v(diff) v(vdd) v(strobe) i(vsense)
 tran 50p 2134n 0 50p
+wrdata offset_waves.txt v(cmp) v(diff) v(strobe) i(vsense)
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran t_low when v(cmp)=$&half rise=1 td=30n
 meas tran v_low find v(diff) at=t_low
+
+* Static supply with the strobe low, averaged over the second half of a
+* low phase, and the mean over the whole ramp
+meas tran i_static avg i(vsense) from=$&tclk_low_from to=$&tclk_low_to
+meas tran i_mean avg i(vsense) from=30n to=2130n
+let comparator_mw = i_static*supply*1e3
+let comparator_mean_mw = i_mean*supply*1e3
+echo "comparator_mw = $&comparator_mw"
+echo "comparator_mean_mw = $&comparator_mean_mw"
 set half_level = $&half
 set flip_low = $&v_low
 alterparam swap=1
@@ -50,5 +65,15 @@ let offset = (v_high - $flip_low)/2*1e3
 let mean_flip = (v_high + $flip_low)/2*1e3
 echo "offset_mv = $&offset"
 echo "swapped_mean_mv = $&mean_flip"
+
+* CAL_EN LOW
+* Short run with the bias gate open; every static current must be gone.
+alterparam cal=0
+reset
+tran 50p 200n 0 50p
+meas tran i_off avg i(vsense) from=$&tclk_low_from to=$&tclk_low_to
+let comparator_off_na = i_off*1e9
+echo "comparator_off_na = $&comparator_off_na"
+wrdata offset_off_waves.txt v(strobe) i(vsense)
 .endc
 .end
