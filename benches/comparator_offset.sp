@@ -22,14 +22,14 @@ Ca in_a 0 1p
 Cb in_b 0 1p
 
 * CONTROLS
-Vst st_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+Vst st_src 0 pulse(0 {clocked*vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 Vsw sw_src 0 {swap*vdd}
 Xbs strobe st_src vdd 0 sg13g2_buf_1
 Xbw swap_in sw_src vdd 0 sg13g2_buf_1
 
 Xcmp vdd_cmp 0 vbn cal_en in_a in_b strobe swap_in cmp comparator
 
-.param swap=0 cal=1
+.param swap=0 cal=1 clocked=1
 .control
 set num_threads=1
 let tclk = 17.7778e-9
@@ -67,11 +67,13 @@ echo "offset_mv = $&offset"
 echo "swapped_mean_mv = $&mean_flip"
 
 * CAL_EN LOW
-* Short run with the bias gate open; every static current must be gone.
+* Short run with the bias gate open and the strobe parked low, as the
+* search leaves it; every static current must be gone.
 alterparam cal=0
+alterparam clocked=0
 reset
 tran 50p 200n 0 50p
-meas tran i_off avg i(vsense) from=$&tclk_low_from to=$&tclk_low_to
+meas tran i_off avg i(vsense) from=150n to=200n
 let comparator_off_na = i_off*1e9
 echo "comparator_off_na = $&comparator_off_na"
 wrdata offset_off_waves.txt v(strobe) i(vsense)
