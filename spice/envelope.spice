@@ -36,9 +36,9 @@ Xccm1 cm1 vss cap_cmim w=10u l=10u
 
 * STAGES 2 TO 4
 * Wide pairs in weak inversion at 25 uA per side, whose own capacitance puts each
-* pole below 1 GHz: about 5 dB of gain and 7 dB of selectivity against 2550 MHz
+* pole below 1 GHz: about 3 dB of gain and 6 dB of selectivity against 2550 MHz
 * per stage. The diode beside each load takes over as the current rises, so the
-* gain moves about 1 dB from slow_cold to fast_hot instead of 10.
+* gain moves about 2 dB from slow_cold to fast_hot instead of 10.
 Xm2p d2n d1p t2 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.08p ad=4.08p ps=25.36u pd=24.68u
 Xm2n d2p d1n t2 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.08p ad=4.08p ps=25.36u pd=24.68u
 Xt2 t2 vbn_l vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -107,7 +107,7 @@ Xp8p d8p d8p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xp8n d8n d8n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SQUARER COUPLING
-Xcq_p d8p qp cap_cmim w=20u l=20u                            ; 600 fF, six times the squarer gate
+Xcq_p d8p qp cap_cmim w=20u l=20u                            ; 600 fF
 Xcq_n d8n qn cap_cmim w=20u l=20u
 Xbq_p qp qb vss rppd w=0.5u l=72u b=0
 Xbq_n qn qb vss rppd w=0.5u l=72u b=0
@@ -122,7 +122,7 @@ Xcqb qb vdd cap_cmim w=10u l=10u
 * SQUARER
 * PMOS pair in weak inversion on a common drain, so its current rises with the
 * square of the residue (a^2 / (4 (n Vt)^2)) and images add in power whatever
-* their phase. The load turns the current into about 0.35 V at typical, and its
+* their phase. The load turns the current into about 0.42 V at typical, and its
 * ratio to n Vt is the gain after the rectifier.
 Xqp rect qp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=44.8u pd=43.4u
 Xqn rect qn vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=44.8u pd=43.4u
