@@ -27,6 +27,9 @@ Xbias vdd 0 vbp vbn vlo bias
 *   B        +1   0  -1   0  +2   0   0   0  +1   +1   +1
 *   theta     0   0   0   0   0   0   0   0  90  180  270
 * theta is the images' phase against the best code's third and fifth harmonics.
+* Frames 12 and 13 repeat frame 8 with a disturbance 1 ns after the code change
+* instant, while hold B tracks: a 5 mV, 5 ns differential pulse in frame 12 and a
+* 20 mV common-mode step, which stays, in frame 13.
 Vcode code 0 pwl(
 + 0.000n -0.18 640.001n -0.18 641.001n 0.82 942.223n 0.82 943.223n 0.82 1155.557n 0.82
 + 1156.557n -0.18 1457.780n -0.18 1458.780n -0.18 1671.113n -0.18 1672.113n -1.18 1973.336n -1.18
@@ -35,19 +38,22 @@ Vcode code 0 pwl(
 + 3521.004n -0.18 3733.338n -0.18 3734.338n -0.18 4035.561n -0.18 4036.561n -0.18 4248.894n -0.18
 + 4249.894n -0.18 4551.117n -0.18 4552.117n -0.18 4764.450n -0.18 4765.450n 0.82 5066.673n 0.82
 + 5067.673n -0.18 5280.007n -0.18 5281.007n 0.82 5582.229n 0.82 5583.229n -0.18 5795.563n -0.18
-+ 5796.563n 0.82
++ 5796.563n 0.82 6097.785n 0.82 6098.785n -0.18
 + )
 Vtheta theta 0 pwl(
 + 0.000n 0 942.223n 0 943.223n 0 1457.780n 0 1458.780n 0 1973.336n 0
 + 1974.336n 0 2488.892n 0 2489.892n 0 3004.448n 0 3005.448n 0 3520.004n 0
 + 3521.004n 0 4035.561n 0 4036.561n 0 4551.117n 0 4552.117n 90 5066.673n 90
-+ 5067.673n 180 5582.229n 180 5583.229n 270
++ 5067.673n 180 5582.229n 180 5583.229n 270 6097.785n 270 6098.785n 0
 + )
-Bp src_p 0 v = {vdd/2} + v(code)*{step}*sin(2*pi*850e6*time) + {residue_floor}*cos(2*pi*850e6*time)
+Vpulse pulse 0 pwl(0 0 6312.119n 0 6313.119n 5m 6317.119n 5m 6318.119n 0)
+Vcommon common 0 pwl(0 0 6827.675n 0 6828.675n 20m)
+Bd diff 0 v = v(code)*{step}*sin(2*pi*850e6*time) + {residue_floor}*cos(2*pi*850e6*time)
 + + {image3}*sin(2*pi*2550e6*time + 3*{phase_best} + v(theta)*pi/180)
 + + {image5}*sin(2*pi*4250e6*time + 5*{phase_best} + v(theta)*pi/180)
 + + {image_b}*sin(2*pi*2750e6*time + v(theta)*pi/180)
-Bn src_n 0 v = {vdd} - v(src_p)
+Bp src_p 0 v = {vdd/2} + v(common) + v(diff) + v(pulse)/2
+Bn src_n 0 v = {vdd/2} + v(common) - v(diff) - v(pulse)/2
 Rp src_p in_p 300
 Rn src_n in_n 300
 
@@ -56,7 +62,7 @@ Rn src_n in_n 300
 * 12 cycles, the code change, hold B closed for 12 cycles, a guard cycle, a strobe,
 * swap high and a second strobe. cal_en drops after the last frame.
 Vcal cal_src 0 pwl(
-+ 0.000n {vdd} 6097.785n {vdd} 6097.865n 0
++ 0.000n {vdd} 7128.898n {vdd} 7128.978n 0
 + )
 Vsa sa_src 0 pwl(
 + 0.000n {vdd} 640.001n {vdd} 640.081n 0 942.223n 0 942.303n {vdd} 1155.557n {vdd}
@@ -66,7 +72,8 @@ Vsa sa_src 0 pwl(
 + 3520.084n {vdd} 3733.338n {vdd} 3733.418n 0 4035.561n 0 4035.641n {vdd} 4248.894n {vdd}
 + 4248.974n 0 4551.117n 0 4551.197n {vdd} 4764.450n {vdd} 4764.530n 0 5066.673n 0
 + 5066.753n {vdd} 5280.007n {vdd} 5280.087n 0 5582.229n 0 5582.309n {vdd} 5795.563n {vdd}
-+ 5795.643n 0
++ 5795.643n 0 6097.785n 0 6097.865n {vdd} 6311.119n {vdd} 6311.199n 0 6613.342n 0 6613.422n {vdd}
++ 6826.675n {vdd} 6826.755n 0
 + )
 Vsb sb_src 0 pwl(
 + 0.000n {vdd} 426.667n {vdd} 426.747n 0 640.001n 0 640.081n {vdd} 853.334n {vdd}
@@ -77,6 +84,8 @@ Vsb sb_src 0 pwl(
 + 3946.752n 0 4248.894n 0 4248.974n {vdd} 4462.228n {vdd} 4462.308n 0 4764.450n 0
 + 4764.530n {vdd} 4977.784n {vdd} 4977.864n 0 5280.007n 0 5280.087n {vdd} 5493.340n {vdd}
 + 5493.420n 0 5795.563n 0 5795.643n {vdd} 6008.896n {vdd} 6008.976n 0
++ 6311.119n 0 6311.199n {vdd} 6524.453n {vdd} 6524.533n 0 6826.675n 0 6826.755n {vdd}
++ 7040.009n {vdd} 7040.089n 0
 + )
 Vst st_src 0 pwl(
 + 0.000n 0 871.112n 0 871.192n {vdd} 888.890n {vdd} 888.970n 0 906.668n 0
@@ -94,6 +103,9 @@ Vst st_src 0 pwl(
 + 5048.975n 0 5511.118n 0 5511.198n {vdd} 5528.896n {vdd} 5528.976n 0 5546.674n 0
 + 5546.754n {vdd} 5564.451n {vdd} 5564.531n 0 6026.674n 0 6026.754n {vdd} 6044.452n {vdd}
 + 6044.532n 0 6062.230n 0 6062.310n {vdd} 6080.008n {vdd} 6080.088n 0
++ 6542.230n 0 6542.310n {vdd} 6560.008n {vdd} 6560.088n 0 6577.786n 0 6577.866n {vdd}
++ 6595.564n {vdd} 6595.644n 0 7057.787n 0 7057.867n {vdd} 7075.564n {vdd} 7075.644n 0
++ 7093.342n 0 7093.422n {vdd} 7111.120n {vdd} 7111.200n 0
 + )
 Vsw sw_src 0 pwl(
 + 0.000n 0 888.890n 0 888.970n {vdd} 924.446n {vdd} 924.526n 0 1404.446n 0
@@ -104,6 +116,8 @@ Vsw sw_src 0 pwl(
 + 4497.863n {vdd} 4533.339n {vdd} 4533.419n 0 5013.340n 0 5013.420n {vdd} 5048.895n {vdd}
 + 5048.975n 0 5528.896n 0 5528.976n {vdd} 5564.451n {vdd} 5564.531n 0 6044.452n 0
 + 6044.532n {vdd} 6080.008n {vdd} 6080.088n 0
++ 6560.008n 0 6560.088n {vdd} 6595.564n {vdd} 6595.644n 0 7075.564n 0 7075.644n {vdd}
++ 7111.120n {vdd} 7111.200n 0
 + )
 Xbc cal_en cal_src vdd 0 sg13g2_buf_1
 Xba sample_a sa_src vdd 0 sg13g2_buf_1
@@ -118,7 +132,7 @@ Xcmp vdd_cal 0 vbn cal_en hold_a hold_b strobe swap cmp comparator
 .control
 set num_threads=1
 save v(vdd) v(hold_a) v(hold_b) v(cmp) v(xenv.qp) v(xenv.qn) v(xenv.rect) v(in_p) v(in_n) i(vcal_supply)
-tran 20p 6200n 0 40p
+tran 20p 7230n 0 40p
 
 * SPECTRUM AT THE SQUARER INPUT
 * A 20 ns window in frame 8 at the best code, where 850, 2550, 2750 and 4250 MHz
@@ -132,20 +146,20 @@ meas tran supply find v(vdd) at=100n
 
 * DECISIONS
 * B below A in frames 2, 4 and 6: the first strobe must read 1 and the swapped one 0,
-* and the reverse in the other frames. Frames 7 and 8 are ties.
+* and the reverse in the other frames. Frames 7, 8, 12 and 13 are ties.
 let tclk = 17.7778e-9
-let lower = vector(11)*0
+let lower = vector(13)*0
 let lower[1] = 1
 let lower[3] = 1
 let lower[5] = 1
-let held_a = vector(11)*0
-let held_b = vector(11)*0
+let held_a = vector(13)*0
+let held_b = vector(13)*0
 let wrong = 0
 let one_step = 1000
 let two_step = 1000
 let half = supply/2
 let i = 0
-while i < 11
+while i < 13
   let start = (24 + 29*i)*tclk
   let t_hold = start + 25*tclk - 1e-9
   let t_first = start + 26*tclk - 1e-9
@@ -163,13 +177,13 @@ while i < 11
   else
     let right = (first gt half) and (second lt half)
   end
-  if i ne 6 and i ne 7
+  if i ne 6 and i ne 7 and i lt 11
     if right eq 0
       let wrong = wrong + 1
     end
   end
   if i lt 4 or i gt 7
-    if margin lt one_step
+    if i lt 11 and margin lt one_step
       let one_step = margin
     end
   end
@@ -218,9 +232,17 @@ let phase_step[3] = held_b[10] - held_a[10]
 let phase_held_spread = (vecmax(phase_a) - vecmin(phase_a))*1e3
 let phase_step_spread = (vecmax(phase_step) - vecmin(phase_step))*1e3
 
+* DISTURBANCES
+* Held values of frames 12 and 13 against the undisturbed frame 8. The post script
+* reads how long the rectifier takes to return.
+let pulse_shift_b = abs(held_b[11] - held_b[7])*1e3
+let pulse_shift_a = abs(held_a[11] - held_a[7])*1e3
+let common_shift_b = abs(held_b[12] - held_b[7])*1e3
+let common_shift_a = abs(held_a[12] - held_a[7])*1e3
+
 * POWER
 meas tran cal_current avg i(vcal_supply) from=4035n to=4551n
-meas tran off_current avg i(vcal_supply) from=6160n to=6200n
+meas tran off_current avg i(vcal_supply) from=7190n to=7230n
 let cal_path = cal_current*supply*1e3
 let cal_off = off_current*supply*1e6
 
@@ -234,6 +256,10 @@ echo "hold_low_v = $&hold_low"
 echo "hold_high_v = $&hold_high"
 echo "phase_held_spread_mv = $&phase_held_spread"
 echo "phase_step_spread_mv = $&phase_step_spread"
+echo "pulse_hold_b_shift_mv = $&pulse_shift_b"
+echo "pulse_hold_a_shift_mv = $&pulse_shift_a"
+echo "common_hold_b_shift_mv = $&common_shift_b"
+echo "common_hold_a_shift_mv = $&common_shift_a"
 echo "cal_path_mw = $&cal_path"
 echo "cal_off_uw = $&cal_off"
 .endc
