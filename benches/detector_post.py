@@ -78,6 +78,7 @@ def main():
     for name, image in source_images.items():
         print(f"input_image_{name}_dbv = {image.dbv:.2f}")
     print(f"undisturbed_rect_move_mv = {quiet[0] * 1e3:.3f}")
+    print(f"undisturbed_rect_return_ns = {quiet[1] * 1e9:.2f}")
     for name, (move, returned) in disturbed.items():
         print(f"{name}_rect_move_mv = {move * 1e3:.3f}")
         print(f"{name}_rect_return_ns = {returned * 1e9:.2f}")
