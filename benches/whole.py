@@ -43,8 +43,8 @@ TONE_SETTLE = {"typical": 90e-9, "slow_cold": 120e-9, "fast_hot": 75e-9}
 PILOT_RAMP = 30e-9
 CLEAN_SETTLE = 10e-9
 
-# Differential input of the envelope's rectifier
-RECTIFIER = ("xdut.xenvelope.fgp", "xdut.xenvelope.fgn")
+# Differential input of the envelope's squarer
+RECTIFIER = ("xdut.xenvelope.qp", "xdut.xenvelope.qn")
 
 STEP = 10e-12
 GRID = 5e-12
