@@ -1,6 +1,5 @@
 """Image margins at the squarer input, and the rectifier's response to the disturbances, from the detector bench."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -9,10 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mounch.spectrum import SpectrumError, load, tones  # noqa: E402
-
-RESIDUE = 850e6
-IMAGES = {"2550": 2550e6, "4250": 4250e6, "2750": 2750e6}
+from mounch import figures  # noqa: E402
+from mounch.spectrum import SpectrumError, load  # noqa: E402
 
 # Frame 8 at the best code, on the 20 ps grid of the deck's linearize
 WINDOW_START = 4100e-9
@@ -26,15 +23,6 @@ BASELINE = 60e-9
 # Every tone product on the rectifier is a multiple of 100 MHz
 AVERAGE = 10e-9
 RETURN_BAND = 1e-3
-
-
-def margins(wave, positive, negative):
-    frequencies = [RESIDUE, *IMAGES.values()]
-    found = tones(wave, positive, negative, frequencies, WINDOW_START, WINDOW_LENGTH)
-    residue = found[RESIDUE]
-    if residue.amplitude <= 0:
-        raise SpectrumError(f"no {RESIDUE:.4g} Hz residue at {positive}")
-    return residue, {name: found[frequency] for name, frequency in IMAGES.items()}
 
 
 def excursion(wave, start, stop, must_return=True):
@@ -63,20 +51,20 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         wave = load(folder / "rectifier_input.dat")
-        residue, images = margins(wave, "xenv.qp", "xenv.qn")
-        source, source_images = margins(wave, "in_p", "in_n")
+        found, squarer = figures.image_margins(wave, "xenv.qp", "xenv.qn", WINDOW_START, WINDOW_LENGTH)
+        _, source = figures.image_margins(wave, "in_p", "in_n", WINDOW_START, WINDOW_LENGTH)
         quiet = excursion(wave, *UNDISTURBED, must_return=False)
         disturbed = {name: excursion(wave, *span) for name, span in DISTURBANCES.items()}
     except SpectrumError as error:
         print(f"detector_post: {error}", file=sys.stderr)
         return 1
 
-    for name, image in images.items():
-        print(f"image_margin_{name}_db = {20 * math.log10(residue.amplitude / image.amplitude):.2f}")
-    print(f"squarer_residue_mv = {residue.amplitude / 2 * 1e3:.3f}")
-    print(f"input_residue_dbv = {source.dbv:.2f}")
-    for name, image in source_images.items():
-        print(f"input_image_{name}_dbv = {image.dbv:.2f}")
+    for frequency, margin in found.items():
+        print(f"image_margin_{frequency / 1e6:.0f}_db = {margin:.2f}")
+    print(f"squarer_residue_mv = {squarer[figures.PILOT].amplitude / 2 * 1e3:.3f}")
+    print(f"input_residue_dbv = {source[figures.PILOT].dbv:.2f}")
+    for frequency in figures.IMAGES:
+        print(f"input_image_{frequency / 1e6:.0f}_dbv = {source[frequency].dbv:.2f}")
     print(f"undisturbed_rect_move_mv = {quiet[0] * 1e3:.3f}")
     print(f"undisturbed_rect_return_ns = {quiet[1] * 1e9:.2f}")
     for name, (move, returned) in disturbed.items():

@@ -9,8 +9,8 @@ from deck import BenchError  # noqa: E402
 from mounch import figures, spectrum  # noqa: E402
 
 # LEVELS
-# Set for a linear chain. At -21 dBm the passband gain falls 0.1 to 0.2 dB (desense bench), and the
-# detector's one-step margin at typical is under a millivolt, short of the comparator's offset.
+# Set for a linear chain: at -21 dBm the passband gain falls 0.1 to 0.5 dB (desense bench). The
+# squarer's decision goes with the square of the level, so the pilot also sets the detector's margin.
 PILOT_DBM = -21.0
 TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
 
