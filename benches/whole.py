@@ -33,15 +33,13 @@ CLOCK_PERIOD = 1 / 56.25e6
 SETTLE_CYCLES = 12         # W0 of the bench's build of the search
 LONGEST_PATH_CYCLES = 48
 
-# WINDOWS AFTER DONE (time since done)
+# GAIN WINDOW AFTER DONE (time since done)
 # The tone starts at done. Its 900 MHz part through the notch path settles with the notch tank's
 # time constant (21, 26 and 34 ns at fast_hot, typical and slow_cold) and moves the gain by up to
-# 18% until it has, so the gain window waits 3.5 time constants. The pilot then leaves with a
-# raised-cosine ramp, slow enough that the notch tank's own 850 MHz response stays out of the
-# 900 MHz bin.
+# 18% until it has, so the gain window waits 3.5 time constants. The pilot stays on, and the desense
+# bench gives the gain without it. A later window after the pilot's removal still carried the notch
+# tank's 850 MHz transient from the removal and read 0.7 dB over the gain window at fast_hot.
 TONE_SETTLE = {"typical": 90e-9, "slow_cold": 120e-9, "fast_hot": 75e-9}
-PILOT_RAMP = 30e-9
-CLEAN_SETTLE = 10e-9
 
 # Differential input of the envelope's squarer
 RECTIFIER = ("xdut.xenvelope.qp", "xdut.xenvelope.qn")
@@ -182,10 +180,9 @@ def logic_lines():
 
 
 def after_done(corner):
-    """Starts of the gain window with the pilot and of the window without it, and the end, since done."""
-    with_pilot = TONE_SETTLE.get(corner, max(TONE_SETTLE.values()))
-    without = with_pilot + WINDOW + PILOT_RAMP + CLEAN_SETTLE
-    return with_pilot, without, without + WINDOW
+    """Start of the gain window and the end of the run, since done."""
+    start = TONE_SETTLE.get(corner, max(TONE_SETTLE.values()))
+    return start, start + WINDOW
 
 
 def calibrate(env, folder, side):
@@ -201,17 +198,16 @@ def calibrate(env, folder, side):
     vdd = float(env["vdd"])
     plan, estimate_stop = estimate_plan(env["corner"])
     final_load = first_edge_after(estimate_stop + CLOCK_PERIOD)
-    with_pilot, _, end = after_done(env["corner"])
+    _, end = after_done(env["corner"])
     limit = edge(final_load + LONGEST_PATH_CYCLES + 1) + end + 20e-9
     stop = limit + 200e-9
     (folder / "stimulus.txt").write_text(stimulus([load for _, load, _ in plan] + [final_load], stop))
 
-    pilot = gate(with_pilot + WINDOW, PILOT_RAMP, rising=False)
     tone = gate(0.0, 2e-9)
     estimate_nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"
     nodes = (f"{estimate_nodes} v(done) v(since) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.hold_a) "
              "v(xdut.hold_b) v(strobe) v(sample_a) v(sample_b) " + " ".join(f"v({node})" for node in RECTIFIER))
-    lines = [*deck.chip_lines(env), *pilot_lines(figures.emf_of_dbm(PILOT_DBM), pilot),
+    lines = [*deck.chip_lines(env), *pilot_lines(figures.emf_of_dbm(PILOT_DBM)),
              f"Btone_p tone_p 0 v = {tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
              f"Btone_n tone_n 0 v = -{tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
              deck.DUT, *logic_lines(), *code_lines(plan, estimate_stop, vdd), f".ic v(cal_en)={env['vdd']}"]
@@ -314,11 +310,10 @@ def main():
     # The residue is read ahead of the final code's hold, with the detector powered, since the tone's
     # start leaves an 850 MHz transient in the notch tank for far longer than the search takes.
     uniform = figures.resample(wave, GRID)
-    with_pilot, without, _ = after_done(env["corner"])
+    start, _ = after_done(env["corner"])
     pilot_window = residue_window(uniform, final, vdd)
     residue = figures.gain_db(uniform, figures.PILOT, pilot_window, WINDOW)
-    gain = figures.gain_db(uniform, figures.MAIN, round((done_at + with_pilot) / GRID) * GRID, WINDOW)
-    clean = figures.gain_db(uniform, figures.MAIN, round((done_at + without) / GRID) * GRID, WINDOW)
+    gain = figures.gain_db(uniform, figures.MAIN, round((done_at + start) / GRID) * GRID, WINDOW)
     print(f"gain_db = {gain:.5g}")
     print(f"gain_850_db = {residue:.5g}")
     print(f"rejection_db = {gain - residue:.5g}")
@@ -329,8 +324,6 @@ def main():
     for frequency, margin in margins.items():
         print(f"image_margin_{frequency / 1e6:.0f}_db = {margin:.4g}")
     print(f"image_margin_db = {min(margins.values()):.4g}")
-    print(f"gain_no_pilot_db = {clean:.5g}")
-    print(f"pilot_desense_db = {clean - gain:.4g}")
     print(f"simulated_ns = {1e9 * wave.time[-1]:.1f}")
     print(f"moved_toward_best = {int(final == nearest)}")
 

@@ -157,10 +157,11 @@ class Strobe:
     decision: float        # A - B as the strobe rises, in V
 
 
-def hold_record(wave, vdd, hold_a="xdut.hold_a", hold_b="xdut.hold_b", after=1e-9):
+def hold_record(wave, vdd, hold_a="xdut.hold_a", hold_b="xdut.hold_b", after=1e-9, before=0.5e-9):
     """Each hold's openings with its value just after each, and every strobe with the moves of hold A and of the
-    held difference since the holds last opened. A strobe while a hold is closed, or before both have opened, is
-    refused."""
+    held difference since the holds last opened. The moves are read just before the strobe falls, since the
+    latch's reset kicks the holds for about a nanosecond there, and what that leaves shows at the next strobe.
+    A strobe while a hold is closed, or before both have opened, is refused."""
     half = vdd / 2
     opened = {name: falling_edges(wave.time, wave[f"sample_{name}"], half) for name in ("a", "b")}
     rises = rising_edges(wave.time, wave["strobe"], half)
@@ -181,7 +182,7 @@ def hold_record(wave, vdd, hold_a="xdut.hold_a", hold_b="xdut.hold_b", after=1e-
             if value_at(wave, f"sample_{name}", start) > half or value_at(wave, f"sample_{name}", end) > half:
                 raise FigureError(f"hold {name.upper()} is closed during the strobe at {start * 1e9:.4g} ns")
         a_open, b_open = (value_at(wave, node, last[name] + after) for name, node in (("a", hold_a), ("b", hold_b)))
-        a_end, b_end = value_at(wave, hold_a, end), value_at(wave, hold_b, end)
+        a_end, b_end = value_at(wave, hold_a, end - before), value_at(wave, hold_b, end - before)
         a_then = value_at(wave, hold_a, last["b"] + after)
         strobes.append(Strobe(start, end, a_end - a_open, (a_end - b_end) - (a_then - b_open),
                               value_at(wave, hold_a, start) - value_at(wave, hold_b, start)))

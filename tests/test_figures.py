@@ -262,6 +262,20 @@ def test_largest_move_in_either_order(kicks, largest):
     assert moved_difference == pytest.approx(largest, abs=1e-9)
 
 
+def test_reset_spike_is_left_out_but_a_lasting_step_is_not():
+    wave = hold_wave([(210e-9, 0.0, 0.0), (240e-9, 0.0, 0.0)])
+    time = wave.time
+    spike = np.where((time >= 220e-9) & (time < 220.8e-9), -2e-3, 0.0)
+    lasting = np.where(time >= 250.2e-9, 0.3e-3, 0.0)
+    wave.signals["v(xdut.hold_a)"] = wave.signals["v(xdut.hold_a)"] + spike + lasting
+    _, strobes = figures.hold_record(wave, 1.2)
+    assert strobes[0].hold_a_move == pytest.approx(0.0, abs=1e-9)
+    assert strobes[1].hold_a_move == pytest.approx(0.0, abs=1e-9)
+    wave.signals["v(xdut.hold_a)"] = wave.signals["v(xdut.hold_a)"] + np.where(time >= 221e-9, 0.3e-3, 0.0)
+    _, strobes = figures.hold_record(wave, 1.2)
+    assert strobes[1].hold_a_move == pytest.approx(0.3e-3, abs=1e-9)
+
+
 def test_hold_record_refuses_a_run_without_strobes():
     with pytest.raises(FigureError):
         figures.hold_record(hold_wave([]), 1.2)
