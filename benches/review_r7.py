@@ -31,7 +31,6 @@ def cold_start(env, folder, preset):
     lines = [*deck.chip_lines(env), *whole.pilot_lines(figures.emf_of_dbm(whole.PILOT_DBM)),
              "Vtone_p tone_p 0 0", "Vtone_n tone_n 0 0", deck.DUT, *whole.logic_lines(),
              *(f"Vpreset{bit} pc{bit}_a 0 {vdd * ((preset >> bit) & 1):.4g}" for bit in range(5)),
-             f".ic v(cal_en)={env['vdd']}",
              ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
              f"save {nodes}", f"tran {whole.GRID} {stop:.9g} 0 {whole.STEP}", f"wrdata cold.txt {nodes}", ".endc"]
     deck.run("cold", lines, folder)

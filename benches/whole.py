@@ -210,9 +210,12 @@ def calibrate(env, folder, side):
     lines = [*deck.chip_lines(env), *pilot_lines(figures.emf_of_dbm(PILOT_DBM)),
              f"Btone_p tone_p 0 v = {tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
              f"Btone_n tone_n 0 v = -{tone}*{TONE_EMF / 2:.6g}*sin(2*pi*900e6*time)",
-             deck.DUT, *logic_lines(), *code_lines(plan, estimate_stop, vdd), f".ic v(cal_en)={env['vdd']}"]
+             deck.DUT, *logic_lines(), *code_lines(plan, estimate_stop, vdd)]
     (folder / "calibrate.sp").write_text("\n".join(["Mounch calibrate", *lines, ".end", ""]))
 
+    # The operating point is taken with cal_en low, as the logic leaves it before its reset, and the
+    # detector powers up at the reset. Holding cal_en high there by an initial condition fought the
+    # kit buffer that drives it, and at slow_cold every operating-point method then failed.
     session = deck.Session("calibrate", folder)
     try:
         # ngspice cuts trtol to 1 when any XSPICE device is present, which nearly doubles the time points.
