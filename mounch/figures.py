@@ -179,7 +179,7 @@ def hold_record(wave, vdd, hold_a="xdut.hold_a", hold_b="xdut.hold_b", after=1e-
         if None in last.values():
             raise FigureError(f"the strobe at {start * 1e9:.4g} ns comes before both holds have opened")
         for name in ("a", "b"):
-            if value_at(wave, f"sample_{name}", start) > half or value_at(wave, f"sample_{name}", end) > half:
+            if value_at(wave, f"sample_{name}", start) > half or value_at(wave, f"sample_{name}", end - before) > half:
                 raise FigureError(f"hold {name.upper()} is closed during the strobe at {start * 1e9:.4g} ns")
         a_open, b_open = (value_at(wave, node, last[name] + after) for name, node in (("a", hold_a), ("b", hold_b)))
         a_end, b_end = value_at(wave, hold_a, end - before), value_at(wave, hold_b, end - before)

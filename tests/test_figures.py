@@ -276,6 +276,17 @@ def test_reset_spike_is_left_out_but_a_lasting_step_is_not():
     assert strobes[1].hold_a_move == pytest.approx(0.3e-3, abs=1e-9)
 
 
+def test_a_hold_may_close_as_the_strobe_falls():
+    wave = hold_wave([(210e-9, 0.0, 0.0)])
+    time = wave.time
+    wave.signals["v(sample_b)"] = wave.signals["v(sample_b)"] + np.where(time >= 219.9e-9, 1.2, 0.0)
+    _, strobes = figures.hold_record(wave, 1.2)
+    assert len(strobes) == 1
+    wave.signals["v(sample_b)"] = wave.signals["v(sample_b)"] + np.where(time >= 215e-9, 1.2, 0.0)
+    with pytest.raises(FigureError):
+        figures.hold_record(wave, 1.2)
+
+
 def test_hold_record_refuses_a_run_without_strobes():
     with pytest.raises(FigureError):
         figures.hold_record(hold_wave([]), 1.2)

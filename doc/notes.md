@@ -220,6 +220,81 @@ corner named.
   1000 ns that the self-biased blocks may take to start. The default is now 72 cycles, and the 12-cycle
   wait is only used by the whole-circuit bench, which starts from a settled operating point.
 
+## Calibration path, third round
+
+- **Comparator kicked the holds.** The StrongARM's 32 um2 PMOS pair sat directly on the 1 pF holds,
+  and the tail's charge lifted them 79 to 152 mV at each strobe (112 mV at typical in the whole bench
+  with tracking holds, outside CI). A PMOS preamp with rppd loads now sits between the swap switches
+  and the latch, and the strobe moves the held difference by at most 0.22 mV, gone by the strobe's end
+  (kick bench, slow_cold, 10 draws).
+- **Swap edges share the preamp's gate charge with the holds.** At each swap edge a hold meets the
+  preamp input that still carries the other hold's voltage, and moves by Cx (V_B - V_A) / 1 pF toward
+  it. With the holds 0.22 V apart that was about 9 mV with an 8u/0.5u pair and 5 mV with 4u/0.5u
+  (kick bench, typical). In a decision the holds differ by one step, so the difference shrinks by about
+  2 Cx / 1 pF over the two edges and never changes sign.
+- **Followers do not fit the hold range.** PMOS followers in their own wells into an NMOS StrongARM
+  reached 1.09 V from a 0.46 V hold at typical, where their gain fell to about 0.77, and the latch
+  pulled them down 0.24 V at each strobe.
+- **Preamp gain spread.** Resistor-loaded pairs whose gain at 850 MHz is set by gm over capacitance
+  follow the bias current, and the gain to the squarer moved 10 dB from slow_cold to fast_hot. A PMOS
+  diode beside each load brought it to about 2 dB.
+- **Peak-detecting squarer.** A 40 um, L = 0.5 um PMOS pair at 25 uA was in moderate inversion and gave
+  about a tenth of the weak-inversion square-law output. L = 0.13 um at 12.5 uA per device fixed it.
+- **Comparator offset set behind the preamp pair.** Pairs of 2, 4 and 8 um2 gave 3.0, 2.48 and 2.47 mV
+  of offset sigma at slow_cold (offset bench, 10 draws), with the same worst draw near -5.5 mV, so the
+  latch seen through the preamp's low gain sets it, not the pair. Pairs over about 3 um2 move the held
+  difference by more than 10% of a step at the swap edges (kick bench), so the 2 um2 pair stays and the
+  decision must carry three sigmas of about 3 mV (open: more preamp gain or latch area).
+- **A fixed part of the swap-edge move.** With 2 mV between the holds, a swap edge also shifts the held
+  difference by a part that is fixed for each draw, up to about 0.12 mV at 0.46 V, so two slow_cold
+  draws moved the difference by 10.1 and 10.2% of the step (kick bench). Its source (swap switch
+  injection mismatch or the pair's own charge) is not identified yet (open).
+- **The residue depends on the pilot's phase against the LO.** With the pilot exactly at the notch LO,
+  the residue at the best code read -26.3 / -24.7 / -35.7 / -35.3 dB at pilot phases 0 / 22.5 / 45 /
+  67.5 degrees, and the best code moved between 17 and 18 (review_phase bench at typical on the netlist
+  with the old detector, outside CI). The calibration must therefore find the best code for the phase
+  that it sees, and the review run judges each decision against the residues of its own phase.
+- **Decision moved with the image phase.** The tank images reached the first preamp stage up to 22 dB
+  above the residue, and their products there (2 x 2550 - 4250 MHz) land on 850 MHz with a phase set
+  by the images, so the one-step decision moved 17% (typical) and 29% (fast_hot) over the image phase,
+  and 38% at fast_hot with a single pole ahead of stage 1. Two RC sections ahead of stage 1 (6 kohm,
+  18 fF, 4 kohm, 6 fF) take 15 dB off 2550 MHz for 9 dB of residue, and the spread is now 2.4 / 1.3 /
+  8.3% at typical / slow_cold / fast_hot (detector bench).
+- **Chain saturated after a small disturbance.** Four DC-coupled diode-loaded stages had very high
+  gain at low frequency, so a 5 mV, 5 ns input pulse saturated the chain for about 400 ns at slow_cold.
+  An ac coupling near 150 MHz every two stages fixed most of it: the chain recovers in 30 to 40 ns at
+  typical and the held values settle within 0.05 mV. At slow_cold a group still has 28 dB at low
+  frequency, the rectifier takes 200 ns to return from the pulse and hold B keeps 0.85 mV of it, 11%
+  of a step (open; the detector bench's pulse is larger than any disturbance seen in the whole bench).
+- **Squarer followed its gates' common mode.** Its gates returned to their bias through 40 kohm
+  (26 ns). Now 10 kohm with 600 fF from the bias to vdd, and a 20 mV common-mode step at the input
+  moves the held values by at most 0.025 mV at every corner.
+- **Squarer compresses at fast_hot.** The weak-inversion squarer compresses under fast_hot's larger
+  residue floor (40 mV per side at its input), so the image-phase spread grows with the square of the
+  signal. That caps the one-step decision near 6.5 mV at fast_hot for a spread under 10% (open).
+- **Operating point of the comparator's latch.** At slow_cold the operating point needs gmin stepping,
+  because the SR latch is symmetric with the strobe low and settles at 0.53 V on both sides. The first
+  strobe sets it, so no decision depends on it (open).
+- **Comparator offset, second preamp stage (not landed).** The first stage's differential gain is
+  only 2.3 to 2.8 (DC sweep), so the latch still made about 2.4 mV of input offset. A second PMOS pair
+  (12u/0.5u, 25 uA, 20 kohm loads) ahead of the StrongARM and a 3 um2 first pair brought the sigma to
+  2.00 / 2.14 mV at slow_cold / fast_hot (offset bench, 10 draws), with the worst 6 mV kick ratio
+  0.077 at slow_cold and 0.086 at fast_hot. Its static power reached 0.134 to 0.152 mW at fast_hot and
+  it was not run in the whole circuit, so it waits on a branch (open).
+- **Initial condition on cal_en broke the operating point.** The whole bench held cal_en high at the
+  operating point by an initial condition against the kit buffer that drives it. With the new
+  detector every operating-point method failed at slow_cold, the transient start left the logic and
+  the trim at zero, and the estimate read a notch that did not move. The operating point is now taken
+  with cal_en low, as the logic leaves it before its reset, and it converges directly at slow_cold.
+- **Holds read at the strobe's falling edge.** The latch's reset kicks both holds by about 1.4 mV for
+  a nanosecond as the strobe falls, and a read at that instant showed hold A moving 0.55 mV through a
+  strobe at fast_hot while it had moved 0.03 mV. The whole bench now reads the holds 0.5 ns before
+  each strobe falls, and whatever the reset leaves shows at the next strobe.
+- **Gain window after the pilot's removal.** With the new detector the whole bench's window without
+  the pilot read 13.52 dB at fast_hot against 12.83 dB with it, because the notch tank's 850 MHz
+  transient from the pilot's removal was still in the 20 ns window and leaked into the 900 MHz bin.
+  That window is gone, and the desense bench gives the gain without the pilot.
+
 ## Notch core
 
 - **Trim load centred on stand-ins.** The first load was sized with Norton stand-ins for gm2, which
