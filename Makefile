@@ -29,7 +29,7 @@ cpu-rate: deps cosim
 review: review-blocks review-r5 review-r7 review-phase desense
 
 review-blocks: deps cosim
-	signoff sim $(CONFIG) gm_gain tank_b branch dda_bias detector comparator_offset logic_cosim --corner typical,slow_cold,fast_hot -j 3 --out build/review_blocks
+	signoff sim $(CONFIG) gm_gain tank_b branch dda_bias detector comparator_offset comparator_kick logic_cosim --corner typical,slow_cold,fast_hot -j 3 --out build/review_blocks
 	signoff sim $(CONFIG) gm_gain --corner slow_cold --at temp=85 --out build/review_crossing
 
 review-r5: deps cosim

@@ -275,6 +275,16 @@ corner named.
 - **Operating point of the comparator's latch.** At slow_cold the operating point needs gmin stepping,
   because the SR latch is symmetric with the strobe low and settles at 0.53 V on both sides. The first
   strobe sets it, so no decision depends on it (open).
+- **Detector wanders at slow_cold (open).** In the whole circuit at slow_cold the held value moves by
+  10 to 20 mV at a fixed code, with a 100 MHz ripple of 2.4 mV on the tracking hold and sidebands at
+  750 and 950 MHz 20 dB under the residue at the squarer's input, which the filter's output does not
+  carry (the output's 750 and 950 MHz tones are 66 and 73 dB lower). So the disturbance starts inside
+  the detector. Hold B of code 17 then read 55 mV over hold A of code 18 while the output residue at
+  17 was 0.7 dB lower, and the logic kept the preset 18 against an estimate of 17.30 (whole bench in
+  run R-5). The detector bench did not show it, since it drives the block from ideal residues with
+  the comparator of the earlier round. The next step is to find the 100 MHz source (a loop through
+  the stages' common-mode returns, or the shared bias) with the detector bench on the whole chain's
+  supply and bias.
 - **Comparator offset, second preamp stage (not landed).** The first stage's differential gain is
   only 2.3 to 2.8 (DC sweep), so the latch still made about 2.4 mV of input offset. A second PMOS pair
   (12u/0.5u, 25 uA, 20 kohm loads) ahead of the StrongARM and a 3 um2 first pair brought the sigma to
