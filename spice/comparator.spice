@@ -1,9 +1,9 @@
 .subckt comparator vdd vss vbn cal_en in_a in_b strobe swap cmp
 
 * CONTROL INVERTERS
-Xice_n cal_en_b cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xice_n cal_en_b cal_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives the bias gate and the tail switch
 Xice_p cal_en_b cal_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xisw_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xisw_n swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; four minimum switch gates
 Xisw_p swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xist_n strobe_b strobe vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the tail and four resets
 Xist_p strobe_b strobe vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -21,16 +21,16 @@ Xa2n in_a swap x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 Xa2p in_a swap_b x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS GATE
-Xgate_n vbn cal_en vbn_l vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xgate_n vbn cal_en vbn_l vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; carries no dc current
 Xgate_p vbn cal_en_b vbn_l vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xoff vbn_l cal_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcbn vbn_l vss cap_cmim w=10u l=10u
+Xoff vbn_l cal_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; empties the local gate in a few ns
+Xcbn vbn_l vss cap_cmim w=10u l=10u  ; holds the local gate against tail kick
 
 * PREAMP BIAS
 Xsink pb vbn_l vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; quarter of the vbn device, 25 uA
-Xpd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xpd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; the tail copies it at 25 uA
 Xpoff pb cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the tail off without cal_en
-Xcpb pb vdd cap_cmim w=10u l=10u
+Xcpb pb vdd cap_cmim w=10u l=10u  ; holds the tail gate on vdd
 
 * PREAMP
 * The pair sits in its own well tied to the common source, which saves the
@@ -42,12 +42,12 @@ Xr1 p1 vss vss rppd w=1u l=80u b=0  ; about 20 kohm, 0.25 V of output common mod
 Xr2 p2 vss vss rppd w=1u l=80u b=0
 
 * STRONGARM
-Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xin1 n1 p1 tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.85p ad=0.68p ps=5.84u pd=4.68u
+Xtail tail strobe_b vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; weak tail, so the latch pair runs at low overdrive
+Xin1 n1 p1 tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.85p ad=0.68p ps=5.84u pd=4.68u  ; driven from the preamp, not the holds
 Xin2 n2 p2 tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.85p ad=0.68p ps=5.84u pd=4.68u
-Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xlp1 o1 o2 n1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; latch, 2 um2 against its share of the offset
 Xlp2 o2 o1 n2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xln1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; latch, half the PMOS width for equal strength
 Xln2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrs1 o1 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrs2 o2 strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

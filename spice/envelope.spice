@@ -25,20 +25,20 @@ Xcbn vbn_l vss cap_cmim w=20u l=20u                          ; holds the local g
 * load on out_p and out_n.
 Xrf_p in_p f_p vss rppd w=0.5u l=10.8u b=0                   ; 6 kohm
 Xrf_n in_n f_n vss rppd w=0.5u l=10.8u b=0
-Xcf_p f_p vss cap_cmim w=3.5u l=3.5u
+Xcf_p f_p vss cap_cmim w=3.5u l=3.5u                         ; 18 fF, first pole near 1.5 GHz with 6 kohm
 Xcf_n f_n vss cap_cmim w=3.5u l=3.5u
 Xrs_p f_p a_p vss rppd w=0.5u l=7.2u b=0                     ; 4 kohm
 Xrs_n f_n a_n vss rppd w=0.5u l=7.2u b=0
-Xcs_p a_p vss cap_cmim w=2u l=2u
+Xcs_p a_p vss cap_cmim w=2u l=2u                             ; 6 fF, beside the coupling and gate for the second pole
 Xcs_n a_n vss cap_cmim w=2u l=2u
-Xcc_p a_p g1p cap_cmim w=15u l=15u
+Xcc_p a_p g1p cap_cmim w=15u l=15u                           ; about 15 times the stage 1 gate
 Xcc_n a_n g1n cap_cmim w=15u l=15u
 Xrb_p g1p cm1 vss rppd w=0.5u l=36u b=0                      ; 20 kohm, high-pass near 25 MHz
 Xrb_n g1n cm1 vss rppd w=0.5u l=36u b=0
 
 * STAGE 1
 * Resistor loads, whose common mode also biases the stage 1 gates
-Xm1p d1n g1p t1 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xm1p d1n g1p t1 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; gm over Id near 9 at 50 uA a side
 Xm1n d1p g1n t1 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt1 t1 vbn_l vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u      ; copy of the vbn device, 100 uA
 Xr1p vdd d1p vss rppd w=1u l=40u b=0                         ; 11 kohm
@@ -54,12 +54,12 @@ Xccm1 cm1 vss cap_cmim w=10u l=10u
 * selectivity against 2550 MHz at typical.
 
 * STAGE 2
-Xm2p d2n d1p t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xm2p d2n d1p t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; its own capacitance sets the pole below 1 GHz
 Xm2n d2p d1n t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt2 t2 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; three quarters of the vbn device, 75 uA
-Xr2p vdd d2p vss rppd w=1u l=100u b=0
+Xr2p vdd d2p vss rppd w=1u l=100u b=0                        ; 25 kohm, sets the output common mode
 Xr2n vdd d2n vss rppd w=1u l=100u b=0
-Xp2p d2p d2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xp2p d2p d2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; takes over as the current rises, about 2 dB of gain spread over the corners
 Xp2n d2n d2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * COUPLING 3
@@ -155,7 +155,7 @@ Xbq_n qn qb vss rppd w=0.5u l=18u b=0
 
 * SQUARER BIAS
 * The diode is twice one squarer device, so each carries half the 25 uA sink.
-Xqd qb qb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=86.8u pd=85.4u
+Xqd qb qb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=13.6p ad=13.6p ps=86.8u pd=85.4u  ; twice one squarer device
 Xqs qb vbn_l vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; quarter of the vbn device, 25 uA
 Xqoff qb cal_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; turns the squarer off with cal_en low
 Xcqb qb vdd cap_cmim w=20u l=20u                             ; keeps qb on vdd against gate current
@@ -165,7 +165,7 @@ Xcqb qb vdd cap_cmim w=20u l=20u                             ; keeps qb on vdd a
 * square of the residue (a^2 / (4 (n Vt)^2)) and images add in power whatever
 * their phase. The load turns the current into about 0.4 V at typical, and its
 * ratio to n Vt is the gain after the rectifier.
-Xqp rect qp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=44.8u pd=43.4u
+Xqp rect qp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=44.8u pd=43.4u  ; 12.5 uA keeps it in weak inversion; L = 0.5 um gave a tenth of the output
 Xqn rect qn vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=44.8u pd=43.4u
 Xrl rect vss vss rppd w=1u l=36u b=0                         ; 9 kohm
 Xcr rect vss cap_cmim w=20u l=20u                            ; 600 fF, 5.4 ns with the load
