@@ -1,4 +1,4 @@
-Envelope and comparator deciding between the residues of the best code and its neighbours, with the tank images
+Envelope and comparator deciding between the residues of the best code and its neighbours, with the tank images and LO beats
 
 .param tclk=17.7778n settle=24 frame=29
 
@@ -14,6 +14,15 @@ Envelope and comparator deciding between the residues of the best code and its n
 .param image5={1.184*(corner == 1 ? 2.21m : (corner == 2 ? 5.48m : 4.31m))}      ; 4250 MHz
 .param image_b={1.100*(corner == 1 ? 1.24m : (corner == 2 ? 4.16m : 3.23m))}     ; 2750 MHz, tank B
 .param phase_best={3.14159265 - atan(residue_floor/(0.18*step))}
+* LO beats at the filter output, per side (whole chain at code 18 with the pilot, 300 ns
+* after 400 ns, outside CI): the pilot's 50 MHz beat with the 900 MHz LO, its beats at 250
+* and 450 MHz, and the 4250 and 2550 MHz images moved by tank B's 3600 MHz to 650 and
+* 1050 MHz. Those above 200 MHz are raised by the loss into the detector's input.
+.param beat50={corner == 1 ? 51.3u : (corner == 2 ? 11.2u : 39.3u)}
+.param beat250={1.02*(corner == 1 ? 37.5u : (corner == 2 ? 45.7u : 48.4u))}
+.param beat450={1.03*(corner == 1 ? 39.7u : (corner == 2 ? 82.0u : 117u))}
+.param beat650={1.04*(corner == 1 ? 151u : (corner == 2 ? 141u : 216u))}
+.param beat1050={1.05*(corner == 1 ? 175u : (corner == 2 ? 288u : 330u))}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -52,10 +61,14 @@ Bd diff 0 v = v(code)*{step}*sin(2*pi*850e6*time) + {residue_floor}*cos(2*pi*850
 + + {image3}*sin(2*pi*2550e6*time + 3*{phase_best} + v(theta)*pi/180)
 + + {image5}*sin(2*pi*4250e6*time + 5*{phase_best} + v(theta)*pi/180)
 + + {image_b}*sin(2*pi*2750e6*time + v(theta)*pi/180)
++ + {beat50}*sin(2*pi*50e6*time) + {beat250}*sin(2*pi*250e6*time) + {beat450}*sin(2*pi*450e6*time)
++ + {beat650}*sin(2*pi*650e6*time) + {beat1050}*sin(2*pi*1050e6*time)
 Bp src_p 0 v = {vdd/2} + v(common) + v(diff) + v(pulse)/2
 Bn src_n 0 v = {vdd/2} + v(common) - v(diff) - v(pulse)/2
-Rp src_p in_p 300
-Rn src_n in_n 300
+Vac_p src_p ac_p dc 0 ac 0.5                                               ; the chain's band shape
+Vac_n src_n ac_n dc 0 ac -0.5
+Rp ac_p in_p 300
+Rn ac_n in_n 300
 
 * CONTROLS
 * Both holds track through the settling wait, then each frame has hold A closed for
@@ -262,5 +275,24 @@ echo "common_hold_b_shift_mv = $&common_shift_b"
 echo "common_hold_a_shift_mv = $&common_shift_a"
 echo "cal_path_mw = $&cal_path"
 echo "cal_off_uw = $&cal_off"
+
+* BAND SHAPE
+* Gain from the sources to the squarer's input at the operating point with cal_en
+* high. Below 100 MHz the chain must gain less than at 850 MHz: the LO beats at the
+* filter output lie 27 to 30 dB under the residue there.
+op
+ac dec 50 10meg 6g
+let squarer_db = db(v(xenv.qp) - v(xenv.qn))
+meas ac gain_850 find squarer_db at=850e6
+meas ac gain_2550 find squarer_db at=2550e6
+meas ac peak_low max squarer_db from=10e6 to=100e6
+meas ac peak_all max squarer_db from=10e6 to=6e9
+let low_rejection = gain_850 - peak_low
+let rejection_2550 = gain_850 - gain_2550
+let peak_over_850 = peak_all - gain_850
+echo "chain_gain_850_db = $&gain_850"
+echo "low_band_rejection_db = $&low_rejection"
+echo "rejection_2550_db = $&rejection_2550"
+echo "peak_over_850_db = $&peak_over_850"
 .endc
 .end

@@ -61,6 +61,8 @@ def main():
 
     for frequency, margin in found.items():
         print(f"image_margin_{frequency / 1e6:.0f}_db = {margin:.2f}")
+    print(f"image_margin_db = {figures.smallest_margin(found, figures.IMAGES):.2f}")
+    print(f"beat_margin_db = {figures.smallest_margin(found, figures.BEATS):.2f}")
     print(f"squarer_residue_mv = {squarer[figures.PILOT].amplitude / 2 * 1e3:.3f}")
     print(f"input_residue_dbv = {source[figures.PILOT].dbv:.2f}")
     for frequency in figures.IMAGES:

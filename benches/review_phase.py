@@ -139,7 +139,7 @@ def main():
     run_all(decks)
 
     wrong = split = offset = 0
-    smallest_margin = None
+    smallest_margin = smallest_beats = None
     for index, (phase, path) in enumerate(zip(PHASES, decks)):
         wave = figures.resample(deck.load(path.parent, "phase.txt"), whole.GRID)
         held, residues, margins, decisions = read_phase(wave, codes, env["corner"], vdd)
@@ -161,13 +161,17 @@ def main():
         print(f"phase{index}_lowest_held_code = {lowest_held}")
         print(f"phase{index}_lowest_residue_code = {lowest_residue}")
         offset = max(offset, abs(lowest_held - lowest_residue))
-        margin = min(value for code in codes for value in margins[code][0].values())
+        margin = min(figures.smallest_margin(margins[code][0], figures.IMAGES) for code in codes)
+        beats = min(figures.smallest_margin(margins[code][0], figures.BEATS) for code in codes)
         print(f"phase{index}_image_margin_db = {margin:.4g}")
+        print(f"phase{index}_beat_margin_db = {beats:.4g}")
         smallest_margin = margin if smallest_margin is None else min(smallest_margin, margin)
+        smallest_beats = beats if smallest_beats is None else min(smallest_beats, beats)
     print(f"decisions_split = {split}")
     print(f"decisions_wrong = {wrong}")
     print(f"minimum_offset_steps = {offset}")
     print(f"image_margin_db = {smallest_margin:.4g}")
+    print(f"beat_margin_db = {smallest_beats:.4g}")
 
 
 if __name__ == "__main__":

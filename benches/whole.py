@@ -322,11 +322,12 @@ def main():
     print(f"rejection_db = {gain - residue:.5g}")
     print(f"tx_image_db = {figures.tx_image_db(uniform, pilot_window, WINDOW, gain):.4g}")
     margins, found = figures.image_margins(uniform, *RECTIFIER, pilot_window, WINDOW)
-    for frequency in (figures.PILOT, *figures.IMAGES):
+    for frequency in (figures.PILOT, *figures.IMAGES, *figures.BEATS):
         print(f"rectifier_{frequency / 1e6:.0f}_dbv = {found[frequency].dbv:.4g}")
     for frequency, margin in margins.items():
         print(f"image_margin_{frequency / 1e6:.0f}_db = {margin:.4g}")
-    print(f"image_margin_db = {min(margins.values()):.4g}")
+    print(f"image_margin_db = {figures.smallest_margin(margins, figures.IMAGES):.4g}")
+    print(f"beat_margin_db = {figures.smallest_margin(margins, figures.BEATS):.4g}")
     print(f"simulated_ns = {1e9 * wave.time[-1]:.1f}")
     print(f"moved_toward_best = {int(final == nearest)}")
 

@@ -18,6 +18,11 @@ MAIN = 900e6
 PILOT = 850e6
 # The notch tank's staircase images of the pilot (3 and 5 times 850 MHz) and tank B's (4 x 900 - 850 MHz)
 IMAGES = (2550e6, 4250e6, 2750e6)
+# Lines at the filter output that are no tank image: the pilot beats with the two LOs onto odd multiples
+# of 50 MHz, the largest at 50 MHz (pilot against the 900 MHz LO) and at 650 and 1050 MHz (the 4250 and
+# 2550 MHz images moved by tank B's 3600 MHz). The detector's chain must not lift them to the residue,
+# so they count with the images at the squarer. 850 MHz is the residue itself.
+BEATS = tuple(k * 50e6 for k in range(1, 22, 2) if k != 17)
 SUPPLY_PRODUCTS = (50e6, 850e6, 950e6)
 IIP3_TONES = (1.0e9, 1.1e9)
 SOURCE_OHMS = 100.0
@@ -81,13 +86,19 @@ def tx_image_db(wave, start, length, passband_gain_db):
 
 
 def image_margins(wave, positive, negative, start, length):
-    """How far the 850 MHz residue lies above each image at a pair of nodes, in dB, and the tones themselves."""
-    found = spectrum.tones(wave, positive, negative, [PILOT, *IMAGES], start, length)
+    """How far the 850 MHz residue lies above each image and beat at a pair of nodes, in dB, and the tones
+    themselves."""
+    found = spectrum.tones(wave, positive, negative, [PILOT, *IMAGES, *BEATS], start, length)
     # A residue under a nanovolt is leakage of the window, not a tone.
     if found[PILOT].amplitude < 1e-9:
         raise FigureError(f"no 850 MHz residue at {positive}")
     return {image: spectrum.gain_db(found[PILOT], found[image]) if found[image].amplitude > 0 else math.inf
-            for image in IMAGES}, found
+            for image in (*IMAGES, *BEATS)}, found
+
+
+def smallest_margin(margins, lines):
+    """The smallest of the margins of image_margins over the given lines."""
+    return min(margins[line] for line in lines)
 
 
 def iip3(two_tone, single, start, source_ohms=SOURCE_OHMS):

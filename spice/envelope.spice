@@ -48,19 +48,25 @@ Xs1n d1n cm1 vss rppd w=0.5u l=72u b=0
 Xccm1 cm1 vss cap_cmim w=10u l=10u
 
 * STAGES 2 TO 8
-* Pairs in weak inversion at 37 uA per side. The rppd carries most of the load
-* current and holds the output common mode up for the next tail, and the diode
-* beside it limits the gain. Each stage gives about 4 dB at 850 MHz and 5 dB of
-* selectivity against 2550 MHz at typical.
+* Pairs in weak inversion at 37 uA per side into 6 kohm loads. Each stage gives
+* about 4 dB at 850 MHz, where its output capacitance sets the gain, and its
+* low-frequency gain is only the load's gm R. Each even stage splits its tail and
+* joins the two sources with a capacitor, a high-pass near 300 MHz, and each odd
+* stage is ac-coupled, so no stage gains more below 100 MHz than at 850 MHz.
+* With high-impedance loads the chain gained 43 dB more at 50 MHz than at 850 MHz
+* at slow_cold, and the 50 MHz beat of the pilot with the 900 MHz LO at the
+* filter output, 27 dB under the residue, reached the squarer 15 dB over it.
+* The output common mode sits about 0.2 V under vdd, which keeps the next tail
+* in saturation at slow_cold.
 
 * STAGE 2
-Xm2p d2n d1p t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; its own capacitance sets the pole below 1 GHz
-Xm2n d2p d1n t2 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xt2 t2 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; three quarters of the vbn device, 75 uA
-Xr2p vdd d2p vss rppd w=1u l=100u b=0                        ; 25 kohm, sets the output common mode
-Xr2n vdd d2n vss rppd w=1u l=100u b=0
-Xp2p d2p d2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; takes over as the current rises, about 2 dB of gain spread over the corners
-Xp2n d2n d2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xm2p d2n d1p t2p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; its own capacitance sets the pole below 1 GHz
+Xm2n d2p d1n t2n vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xt2p t2p vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; three eighths of the vbn device, 37.5 uA a side
+Xt2n t2n vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xcd2 t2p t2n cap_cmim w=10u l=10u                           ; 150 fF, high-pass near 300 MHz with the pair's gm
+Xr2p vdd d2p vss rppd w=1u l=24u b=0                         ; 6 kohm: gm R near 6, pole near 300 MHz
+Xr2n vdd d2n vss rppd w=1u l=24u b=0
 
 * COUPLING 3
 * Each pair of stages is ac-coupled near 150 MHz, so offsets and slow
@@ -74,22 +80,20 @@ Xb3_n g3n cm3 vss rppd w=0.5u l=14u b=0
 Xm3p d3n g3p t3 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xm3n d3p g3n t3 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt3 t3 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr3p vdd d3p vss rppd w=1u l=100u b=0
-Xr3n vdd d3n vss rppd w=1u l=100u b=0
-Xp3p d3p d3p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp3n d3n d3n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xr3p vdd d3p vss rppd w=1u l=24u b=0
+Xr3n vdd d3n vss rppd w=1u l=24u b=0
 Xs3p d3p cm3 vss rppd w=0.5u l=72u b=0
 Xs3n d3n cm3 vss rppd w=0.5u l=72u b=0
 Xccm3 cm3 vss cap_cmim w=10u l=10u
 
 * STAGE 4
-Xm4p d4n d3p t4 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xm4n d4p d3n t4 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xt4 t4 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr4p vdd d4p vss rppd w=1u l=100u b=0
-Xr4n vdd d4n vss rppd w=1u l=100u b=0
-Xp4p d4p d4p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp4n d4n d4n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xm4p d4n d3p t4p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xm4n d4p d3n t4n vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xt4p t4p vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xt4n t4n vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xcd4 t4p t4n cap_cmim w=10u l=10u
+Xr4p vdd d4p vss rppd w=1u l=24u b=0
+Xr4n vdd d4n vss rppd w=1u l=24u b=0
 
 * COUPLING 5
 Xc5_p d4p g5p cap_cmim w=10u l=10u
@@ -101,22 +105,20 @@ Xb5_n g5n cm5 vss rppd w=0.5u l=14u b=0
 Xm5p d5n g5p t5 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xm5n d5p g5n t5 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt5 t5 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr5p vdd d5p vss rppd w=1u l=100u b=0
-Xr5n vdd d5n vss rppd w=1u l=100u b=0
-Xp5p d5p d5p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp5n d5n d5n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xr5p vdd d5p vss rppd w=1u l=24u b=0
+Xr5n vdd d5n vss rppd w=1u l=24u b=0
 Xs5p d5p cm5 vss rppd w=0.5u l=72u b=0
 Xs5n d5n cm5 vss rppd w=0.5u l=72u b=0
 Xccm5 cm5 vss cap_cmim w=10u l=10u
 
 * STAGE 6
-Xm6p d6n d5p t6 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xm6n d6p d5n t6 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xt6 t6 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr6p vdd d6p vss rppd w=1u l=100u b=0
-Xr6n vdd d6n vss rppd w=1u l=100u b=0
-Xp6p d6p d6p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp6n d6n d6n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xm6p d6n d5p t6p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xm6n d6p d5n t6n vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xt6p t6p vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xt6n t6n vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xcd6 t6p t6n cap_cmim w=10u l=10u
+Xr6p vdd d6p vss rppd w=1u l=24u b=0
+Xr6n vdd d6n vss rppd w=1u l=24u b=0
 
 * COUPLING 7
 Xc7_p d6p g7p cap_cmim w=10u l=10u
@@ -128,22 +130,20 @@ Xb7_n g7n cm7 vss rppd w=0.5u l=14u b=0
 Xm7p d7n g7p t7 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xm7n d7p g7n t7 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt7 t7 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr7p vdd d7p vss rppd w=1u l=100u b=0
-Xr7n vdd d7n vss rppd w=1u l=100u b=0
-Xp7p d7p d7p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp7n d7n d7n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xr7p vdd d7p vss rppd w=1u l=24u b=0
+Xr7n vdd d7n vss rppd w=1u l=24u b=0
 Xs7p d7p cm7 vss rppd w=0.5u l=72u b=0
 Xs7n d7n cm7 vss rppd w=0.5u l=72u b=0
 Xccm7 cm7 vss cap_cmim w=10u l=10u
 
 * STAGE 8
-Xm8p d8n d7p t8 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xm8n d8p d7n t8 vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
-Xt8 t8 vbn_l vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xr8p vdd d8p vss rppd w=1u l=100u b=0
-Xr8n vdd d8n vss rppd w=1u l=100u b=0
-Xp8p d8p d8p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xp8n d8n d8n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xm8p d8n d7p t8p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xm8n d8p d7n t8n vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
+Xt8p t8p vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xt8n t8n vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xcd8 t8p t8n cap_cmim w=10u l=10u
+Xr8p vdd d8p vss rppd w=1u l=24u b=0
+Xr8n vdd d8n vss rppd w=1u l=24u b=0
 
 * SQUARER COUPLING
 * The gates return to qb in 6 ns, so a common-mode step at stage 8 decays

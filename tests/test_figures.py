@@ -316,6 +316,17 @@ def test_image_margins_against_the_residue():
     assert found[850e6].amplitude == pytest.approx(1e-3, rel=1e-3)
 
 
+def test_image_margins_count_the_lo_beats():
+    side = add(tone(0.5e-3, 850e6), tone(0.05e-3, 2550e6), tone(2e-3, 50e6), tone(0.1e-3, 650e6))
+    wave = wave_of({"rect_p": side, "rect_n": lambda t: -side(t)})
+    margins, _ = figures.image_margins(wave, "rect_p", "rect_n", START, 20e-9)
+    assert margins[50e6] == pytest.approx(-12.04, abs=0.01)
+    assert margins[650e6] == pytest.approx(13.98, abs=0.01)
+    assert margins[1050e6] > 200
+    assert figures.smallest_margin(margins, figures.BEATS) == margins[50e6]
+    assert figures.smallest_margin(margins, figures.IMAGES) == margins[2550e6]
+
+
 def test_image_margins_refuse_a_silent_residue():
     wave = wave_of({"rect_p": tone(5e-3, 2550e6), "rect_n": lambda t: 0 * t})
     with pytest.raises(FigureError):
