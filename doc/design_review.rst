@@ -70,7 +70,7 @@ result now.
      - serious
      - The whole bench presets the code one step from the estimate (above it at slow_cold, below it elsewhere), and the row calibration_direction fails unless the logic leaves the estimated best code.
      - whole bench; row calibration_direction
-     - Row calibration_direction in R-5: met at typical (16 to 17) and fast_hot (17 to 18), not at slow_cold, where the logic kept the preset 18 against an estimate of 17.30 (pending, see R15).
+     - Row calibration_direction in R-6: met at every corner, 16 to 17 at typical, 18 to 17 at slow_cold (estimate 17.29, down trial) and 17 to 18 at fast_hot. In R-5 the logic kept the preset 18 at slow_cold, where the detector lifted the 50 MHz LO beat (see R15).
    * - S2
      - A static replica does not reproduce the phase of the switched tank, whose switch capacitance is recharged path to path.
      - fatal
@@ -203,7 +203,7 @@ Review of the second round
 The second-round circuit was read at review with its waveforms: the output spectrum before done, the
 holds through sampling and strobes, and the short benches at five crossings. Its findings R15 to R20
 are kept here. R15, R16, R19 and R20 are why the calibration could not decide by itself. R17 and R18
-(gain at slow_cold, CI cost) are taken up next. Run R-5 is the clean-clone signoff run of the README.
+(gain at slow_cold, CI cost) are taken up next. Run R-6 is the clean-clone signoff run of the README; R-5 was the one before.
 
 .. list-table::
    :header-rows: 1
@@ -218,36 +218,36 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
    * - R15
      - The peak detector rectified the notch tank's staircase images, not the residue: the 2550 MHz image reached the rectifier about 13 dB over the 850 MHz residue, one step near the null moved the held value by 0.04 mV, and the held minimum sat one code above the residue's.
      - fatal
-     - A square-law detector with its selectivity in the calibration path: two RC sections ahead of the preamp, eight resistor and diode loaded stages with their poles near 850 MHz and an ac coupling every two stages, and a weak-inversion PMOS squarer whose load gives the decision gain.
-     - own row detector_images (whole bench); detector bench with the images at four phases; make review-phase
-     - Own row detector_images in R-5: 24.5 / 45.4 / 20.1 dB at typical / slow_cold / fast_hot (met). Detector bench on the netlist of commit 9895fc7 (with the earlier comparator, outside CI): 2550 MHz margin 32.3 / 54.7 / 31.2 dB, one-step decision 6.28 / 7.72 / 6.41 mV, spread over the image phase 2.4 / 1.3 / 8.3% of it. Pilot-phase run (make review-phase, outside CI, netlist of R-5, codes 15 to 19 at 0, 22.5, 45 and 67.5 degrees): every decision agrees; all 16 right at typical and the held minimum on the residue minimum at every phase; 15 of 16 right at fast_hot (a 0.16 dB near-tie between 18 and 19, whose held values were 0.34 mV apart) with the minimum on the residue's; 9 of 16 right at slow_cold, with the held minimum up to two codes off (unmet, see the design notes on the detector at slow_cold). Image margin at the squarer 14.9 dB or more at every phase and corner.
+     - A square-law detector with its selectivity in the calibration path: two RC sections ahead of the preamp, eight stages with 6 kohm loads, an ac coupling ahead of each odd stage and a capacitor between the split tails of each even stage (no stage gains more below 100 MHz than at 850 MHz), and a weak-inversion PMOS squarer whose load gives the decision gain. The first chain, with 25 kohm and diode loads, gained 43 dB more at 50 MHz than at 850 MHz at slow_cold and lifted the pilot's 50 MHz LO beat over the residue (design notes).
+     - own rows detector_images and detector_beats (whole bench); detector bench with the images at four phases and the LO beats; make review-phase
+     - Own rows in R-6: detector_images 18.5 / 28.2 / 18.1 dB and detector_beats 7.9 / 10.4 / 19.1 dB at typical / slow_cold / fast_hot (met). Detector bench on commit 37db332 (outside CI): no wrong decision, one-step decision 19.8 / 8.6 / 18.0 mV, spread over the image phase 4.4 / 0.6 / 47% of it (fast_hot's squarer runs past square law with 90 mV of residue per side), chain gain at 850 MHz 29.8 / 24.5 / 32.9 dB and 26.6 / 13.6 / 38.7 dB over its largest gain between 10 and 100 MHz, 40.6 / 44.9 / 36.0 dB over its gain at 2550 MHz. Pilot-phase run: see R5 and the pending list (PHASE).
    * - R16
      - The comparator's PMOS input pair sat on the 1 pF holds, and each strobe lifted them 79 to 152 mV and moved the held difference by two to seven times a decision.
      - serious
      - A PMOS preamp (2 um2 pair, 25 uA, rppd loads) between the minimum-size swap switches and the StrongARM, biased from a copy of vbn that cal_en switches.
      - comparator_kick at slow_cold over 10 draws, holds at 0.24 and 0.46 V with 6 and 2 mV steps; comparator_offset over 10 draws; own row hold_kick (whole bench)
-     - comparator_kick (netlist of R-5): held-difference move 4.0 to 5.6% of a 6 mV step at slow_cold over 10 draws, 5.0% at typical and 6.0% at fast_hot; the 2 mV case reached 10.1 and 10.2% in two slow_cold draws (open). Own row hold_kick in R-5: 0.048 / 0.069 / 0.054 (met). Offset sigma 3.0 / 3.1 mV at slow_cold / fast_hot (comparator_offset, 10 draws), so three sigmas are about 9.3 mV. R-5's first decision is 12.1 mV at typical (3.9 sigmas, met) and 3.8 mV at fast_hot (1.2 sigmas, unmet). A second preamp stage gave 2.0 / 2.1 mV on a branch and is not landed (design notes).
+     - Own row hold_kick in R-6: 0.068 / 0.43 / 0.075 (unmet at slow_cold, pending): there the up trial lost by 13.3 mV and the down trial won by 1.86 mV, a near tie (residues 0.6 dB apart), while hold A kept 0.76 mV of the up trial's swap edges (design notes). Comparator on commit 37db332 (second preamp stage, 3 um2 first pair): offset sigma 2.00 / 2.14 mV at slow_cold / fast_hot (comparator_offset, 10 draws), so three sigmas are 6.0 / 6.4 mV; the detector bench's one step (19.8 / 8.6 / 18.0 mV) and R-6's first decisions (40.0 / -13.3 / 23.9 mV) are over it at every corner, the slow_cold down decision (1.86 mV) is not. comparator_kick at slow_cold over 10 draws: held-difference move 5.5 to 7.7% of a 6 mV step and 5.7 to 11.4% of a 2 mV step, hold A at most 6.5%; no wrong trial, up to 3 tied ones at 2 mV. Static power 0.046 / 0.144 mW. Earlier, on the netlist of R-5 (2 um2 pair, one stage): sigma 3.0 / 3.1 mV and hold_kick 0.048 / 0.069 / 0.054.
    * - R19
      - The notch leaves the transmitter's 2550 MHz image at the output, 18.7 dB under the passband gain at typical.
      - minor
      - No limit and no low-pass in the signal path. The whole bench prints tx_image_db.
      - whole bench
-     - tx_image_db in R-5: -18.44 / -19.91 / -15.88 dB at typical / slow_cold / fast_hot.
+     - tx_image_db in R-6: -18.44 / -19.81 / -15.88 dB at typical / slow_cold / fast_hot.
    * - R20
      - The holds started far from their settled values and disturbed each other: hold A moved 0.36 to 0.99 mV between its opening and hold B's, as much as the decisions.
      - serious
      - Each hold tracks the rectifier whenever it is not holding: both through the settle wait, hold A through its wait and sample, hold B everywhere but the strobes.
      - logic bench (tracking and held-pair checks); whole bench prints each opening and the moves at every strobe
-     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-5: hold A moves at most 0.40 / 1.42 / 0.13 mV from its opening through the strobes at typical / slow_cold / fast_hot (the slow_cold one over four strobes of a down trial, against decisions of 21 and 55 mV). R7 (make review-r7, outside CI) at slow_cold: the early and late openings of preset 16 differ by 73.7 mV against a decision of 14.9 mV (unmet, the detector at slow_cold); the typical and fast_hot runs timed out at 90 minutes while they shared the machine with R-5, and have no figure.
+     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-6: hold A moves at most 1.92 / 0.76 / 1.21 mV from its opening through the strobes at typical / slow_cold / fast_hot, against first decisions of 39.95 / -13.29 / 23.90 mV (the slow_cold one over four strobes of a down trial, whose decision is 1.86 mV: see R16). In the same slow_cold run outside CI on commit 37db332 the tracking holds move 0.008 to 0.015 mV per ns in the 80 ns before they open, with 0.6 to 0.9 mV of ripple peak to peak (2.4 mV of 100 MHz ripple in R-5). R7TEXT
    * - R17
      - The gain misses 12 dB at slow_cold (10.98 dB) and at ss, 1.08 V, 85 C (9.99 dB).
      - serious
      - Not yet addressed.
      - whole bench
-     - whole.gain_db in R-5: 14.39 / 11.00 / 12.83 dB (unmet at slow_cold, pending). The crossing at ss, 1.08 V, 85 C has not been run on this netlist.
+     - whole.gain_db in R-6: 14.39 / 11.00 / 12.83 dB (unmet at slow_cold, pending). The crossing at ss, 1.08 V, 85 C has not been run on this netlist.
    * - R18
      - CI grows past two cores as the model, flow and extraction come in.
      - serious
      - Budgets counted in power-bench units. The whole bench's window without the pilot is gone (the desense bench gives that gain).
      - timed clean-clone run
-     - R-5 took 148 CPU minutes and 39.0 minutes on 8 cores, sharing the machine with niced review runs. The power bench took 216.6 s inside R-5 (183 s on an idle machine), so R-5 is 41.0 units by the in-run power bench (48.5 by the idle one); the whole bench took 7.7 / 10.5 / 7.9 units at typical / slow_cold / fast_hot. A 2-core run has not been timed.
+     - R-6 took 152 CPU minutes and 38.2 minutes on 8 cores, sharing the machine with niced review runs. Its power bench took 227.6 s, so R-6 is 40.1 units by the in-run power bench (about 50 by the 183 s of the idle machine in R-5's timing); the whole bench took 7.7 / 9.8 / 7.7 units at typical / slow_cold / fast_hot (R-5: 148 CPU minutes, 41.0 units, whole bench 7.7 / 10.5 / 7.9). A 2-core run has not been timed.

@@ -136,14 +136,17 @@ def desense_dbm(levels_dbm, gains_db, clean_gain_db, drop_db=1.0):
 def resample(wave, step, start=None, stop=None):
     """The waveform linearly interpolated onto a uniform grid, for runs that a stop condition ended early."""
     time = wave.time
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
+    # ngspice writes two points closer than its printed digits with the same time; the later one goes.
+    kept = np.concatenate(([True], np.diff(time) != 0))
+    time = time[kept]
+    if len(time) < 2 or np.any(np.diff(time) < 0):
         raise FigureError("the waveform's time axis does not increase")
     first = time[0] if start is None else start
     last = time[-1] if stop is None else stop
     if first < time[0] - 1e-15 or last > time[-1] + 1e-15 or last <= first:
         raise FigureError(f"the waveform spans {time[0]:.4g} to {time[-1]:.4g} s, not {first:.4g} to {last:.4g} s")
     grid = first + step * np.arange(int(math.floor((last - first) / step + 1e-6)) + 1)
-    return spectrum.Waveform(grid, {name: np.interp(grid, time, values) for name, values in wave.signals.items()})
+    return spectrum.Waveform(grid, {name: np.interp(grid, time, values[kept]) for name, values in wave.signals.items()})
 
 
 def rising_edges(time, values, level):

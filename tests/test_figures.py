@@ -134,6 +134,13 @@ def test_resample_refuses_a_time_axis_that_goes_back():
         figures.resample(wave, 1e-12)
 
 
+def test_resample_drops_a_repeated_time_point():
+    # Two points that ngspice printed with the same time: the first value stands.
+    wave = spectrum.Waveform(np.array([0.0, 1e-12, 1e-12, 2e-12]), {"v(a)": np.array([0.0, 1.0, 5.0, 2.0])})
+    uniform = figures.resample(wave, 0.5e-12)
+    assert list(uniform["a"]) == pytest.approx([0.0, 0.5, 1.0, 1.5, 2.0])
+
+
 def test_rising_edges_and_held_values():
     time = np.linspace(0, 100e-9, 1001)
     strobe = np.where((time % 20e-9) > 15e-9, 1.2, 0.0)
