@@ -313,6 +313,13 @@ corner named.
   tracking; sampling hold A again before a down trial costs 16 cycles; input pairs steered by their
   tails instead of swap switches would remove the share but give each strobe its own offset, so that
   the swap check no longer rules out a wrong decision. Not tried yet.
+- **Slow settle after a cold start at slow_cold (open).** In the R7 run on commit b238cc9 (outside
+  CI) the rectifier falls to about 20 mV as the detector powers up, then hold A rises with a time
+  constant near 85 ns and is still 38.7 mV low when it opens after the 16 cycles of the bench's
+  12-cycle build, against a decision of 7.3 mV; typical and fast_hot are within 7.4% and 2.9%. The
+  detector's own nodes settle within about 10 ns, so the slow part is the chain after the pilot
+  starts (the 1 nF group supplies behind triode headers are the suspects). The product's W0 of 72
+  cycles is about 15 such time constants, but no run has used it.
 - **Initial condition on cal_en broke the operating point.** The whole bench held cal_en high at the
   operating point by an initial condition against the kit buffer that drives it. With the new
   detector every operating-point method failed at slow_cold, the transient start left the logic and
@@ -423,6 +430,10 @@ corner named.
 - **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
   gave every figure within 0.11 dB (gain 14.64 and 14.62 dB, worst product 37.57 and 37.57 dB), and the
   power bench runs 2.4 times faster.
+- **A time point printed twice.** The pilot-phase run at slow_cold on commit 37db332 stopped in its
+  third phase, whose waveform held two points that ngspice printed with the same time at its ten
+  digits, and the resample refused the time axis. It now keeps the first of such points and still
+  refuses a time axis that goes back. The three other phases and every bench of run R-6 had none.
 - **Maximum step of the whole bench.** One typical whole run at a 20 ps maximum step (outside CI, on
   the netlist of run R-3) took 1297 CPU s against 1416 s at 10 ps in R-3, and left the same codes
   (final 17, estimate 17.14 against 17.13) and gain within 0.01 dB (12.46 dB). Its rejection read 39.87 dB against 40.79 dB, which
