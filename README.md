@@ -70,6 +70,10 @@ Run R-6 took 38.2 minutes of wall time on 8 cores and 152 CPU minutes, measured 
 about 50 by the idle one. The whole bench took 7.7 / 9.8 / 7.7 units. A run on 2 cores has not been
 timed.
 
+A second clean-clone run on commit 9077a4b (run R-7, the same netlists and every figure the same as
+R-6's) exited 0 with SIGNOFF OPEN in 38.7 minutes and 159 CPU minutes, with no other run on the
+machine. Its power bench took 235.2 s, so it is 40.5 units, and the whole bench took 7.7 / 9.7 / 7.6.
+
 The calibration path draws 0.91 / 0.51 / 1.47 mW while cal_en is high (envelope and comparator,
 detector bench on commit 37db332, outside CI) and about 1 / 1 / 2 uW with cal_en low; the power row is
 taken with cal_en low.
