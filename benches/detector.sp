@@ -14,10 +14,12 @@ Envelope and comparator deciding between the residues of the best code and its n
 .param image5={1.184*(corner == 1 ? 2.21m : (corner == 2 ? 5.48m : 4.31m))}      ; 4250 MHz
 .param image_b={1.100*(corner == 1 ? 1.24m : (corner == 2 ? 4.16m : 3.23m))}     ; 2750 MHz, tank B
 .param phase_best={3.14159265 - atan(residue_floor/(0.18*step))}
-* LO beats at the filter output, per side (whole chain at code 18 with the pilot, 300 ns
-* after 400 ns, outside CI): the pilot's 50 MHz beat with the 900 MHz LO, its beats at 250
-* and 450 MHz, and the 4250 and 2550 MHz images moved by tank B's 3600 MHz to 650 and
-* 1050 MHz. Those above 200 MHz are raised by the loss into the detector's input.
+* LO beats at the filter output, per side: read 400 to 700 ns into a run of the whole
+* chain at code 18 with the pilot, with the filter's blocks of commit 1cbfe9f (outside CI).
+* They are the pilot's 50 MHz beat with the 900 MHz LO, its beats at 250 and 450 MHz, and
+* the 4250 and 2550 MHz images moved by tank B's 3600 MHz to 650 and 1050 MHz. Those above
+* 200 MHz are raised by an estimate of the loss into the detector's input, from 1.02 at
+* 250 MHz to 1.05 at 1050 MHz after the 1.046 of a typical run at 850 MHz.
 .param beat50={corner == 1 ? 51.3u : (corner == 2 ? 11.2u : 39.3u)}
 .param beat250={1.02*(corner == 1 ? 37.5u : (corner == 2 ? 45.7u : 48.4u))}
 .param beat450={1.03*(corner == 1 ? 39.7u : (corner == 2 ? 82.0u : 117u))}

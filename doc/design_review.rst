@@ -46,7 +46,7 @@ result now.
      - serious
      - 1.2 GHz low-pass in the preamp (16.2 dB at 2550 MHz against 25.4 dB at 850 MHz).
      - pilot-only calibration path at best - 4 to best + 4 (make review-r5)
-     - Run at typical outside CI on the netlist of R-4 (estimate 17.18): the residue is lowest at code 17 (-26.3 dB) and the held detector at code 18 (0.30845 V against 0.30863 V at code 17), one step apart (unmet, pending). The held value falls by 5.6 mV from code 14 to 17, but by only 0.18 mV between 17 and 18. Not run at slow_cold and fast_hot. On commit b238cc9 the pilot-phase run puts the held minimum on the residue minimum at every phase at the three corners (see R15).
+     - Run at typical outside CI on the netlist of R-4 (estimate 17.18): the residue is lowest at code 17 (-26.3 dB) and the held detector at code 18 (0.30845 V against 0.30863 V at code 17), one step apart (unmet, pending). The held value falls by 5.6 mV from code 14 to 17, but by only 0.18 mV between 17 and 18. Not run at slow_cold and fast_hot. On commit 37db332 the pilot-phase run puts the held minimum on the residue minimum at every phase at the three corners (see R15).
    * - R6
      - Divider-biased tails starve at slow_cold and the gain falls to 6 to -13 dB.
      - serious
@@ -58,7 +58,7 @@ result now.
      - serious
      - Settle wait W0 after reset, start and preset, and a final extra step of 1.
      - logic bench (Verilator); whole bench
-     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-4, the early and late holds of preset 16 differ by 0.66 mV against a settled decision quantity of -0.04 mV (16 against 17), 17.6 times it against 10% (unmet, pending); on the netlist of R-3 they differed by 0.67 mV against -0.31 mV. On commit b238cc9 (outside CI) the ratio is 0.074 / 5.28 / 0.029 at typical / slow_cold / fast_hot, unmet at slow_cold (see R20).
+     - 50 cases pass, among them best codes 0, 1, 30, 31 and exact ties. The late second hold of the first code is a bench of its own (make review-r7). At typical, outside CI on the netlist of R-4, the early and late holds of preset 16 differ by 0.66 mV against a settled decision quantity of -0.04 mV (16 against 17), 17.6 times it against 10% (unmet, pending); on the netlist of R-3 they differed by 0.67 mV against -0.31 mV. On commit 37db332 with the resample of b238cc9 (outside CI) the ratio is 0.074 / 5.28 / 0.029 at typical / slow_cold / fast_hot, unmet at slow_cold (see R20).
    * - R8
      - The benches total 217 CPU minutes, over the CI limit on 2 cores.
      - serious
@@ -220,7 +220,7 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
      - fatal
      - A square-law detector with its selectivity in the calibration path: two RC sections ahead of the preamp, eight stages with 6 kohm loads, an ac coupling ahead of each odd stage and a capacitor between the split tails of each even stage (no stage gains more below 100 MHz than at 850 MHz), and a weak-inversion PMOS squarer whose load gives the decision gain. The first chain, with 25 kohm and diode loads, gained 43 dB more at 50 MHz than at 850 MHz at slow_cold and lifted the pilot's 50 MHz LO beat over the residue (design notes).
      - own rows detector_images and detector_beats (whole bench); detector bench with the images at four phases and the LO beats; make review-phase
-     - Own rows in R-6: detector_images 18.5 / 28.2 / 18.1 dB and detector_beats 7.9 / 10.4 / 19.1 dB at typical / slow_cold / fast_hot (met). Detector bench on commit 37db332 (outside CI): no wrong decision, one-step decision 19.8 / 8.6 / 18.0 mV, spread over the image phase 4.4 / 0.6 / 47% of it (fast_hot's squarer runs past square law with 90 mV of residue per side), chain gain at 850 MHz 29.8 / 24.5 / 32.9 dB and 26.6 / 13.6 / 38.7 dB over its largest gain between 10 and 100 MHz, 40.6 / 44.9 / 36.0 dB over its gain at 2550 MHz. Pilot-phase run (make review-phase, outside CI, codes best - 2 to best + 2 at 0, 22.5, 45 and 67.5 degrees; slow_cold on commit 37db332, read again with the resample of b238cc9, typical and fast_hot on b238cc9): every decision agrees and the held minimum sits on the residue minimum at every phase and corner. All 16 decisions are right at typical; 15 of 16 at slow_cold and at fast_hot, each wrong one a 0.19 dB near tie at 22.5 degrees (17 against 18 with the holds 0.09 mV apart, and 18 against 19 with them 1.6 mV apart). Image margin at the squarer 9.6 / 24.9 / 12.3 dB or more; at typical the beats stand up to 1.4 dB over the residue at the deepest nulls (-35.7 dB at 45 degrees), where every decision is still right.
+     - Own rows in R-6: detector_images 18.5 / 28.2 / 18.1 dB and detector_beats 7.9 / 10.4 / 19.1 dB at typical / slow_cold / fast_hot (met). Detector bench on commit 37db332 (outside CI): no wrong decision, one-step decision 19.8 / 8.6 / 18.0 mV, spread over the image phase 4.4 / 0.6 / 47% of it (fast_hot's squarer runs past square law with 90 mV of residue per side), chain gain at 850 MHz 29.8 / 24.5 / 32.9 dB and 26.6 / 13.6 / 38.7 dB over its largest gain between 10 and 100 MHz, 40.6 / 44.9 / 36.0 dB over its gain at 2550 MHz. Pilot-phase run (make review-phase, outside CI, codes best - 2 to best + 2 at 0, 22.5, 45 and 67.5 degrees; on commit 37db332, with the resample of b238cc9 for every corner; slow_cold was read again with it): every decision agrees and the held minimum sits on the residue minimum at every phase and corner. All 16 decisions are right at typical; 15 of 16 at slow_cold and at fast_hot, each wrong one a 0.19 dB near tie at 22.5 degrees (17 against 18 with the holds 0.09 mV apart, and 18 against 19 with them 1.6 mV apart). Image margin at the squarer 9.6 / 24.9 / 12.3 dB or more; at typical the beats stand up to 1.4 dB over the residue at the deepest nulls (-35.7 dB at 45 degrees), where every decision is still right.
    * - R16
      - The comparator's PMOS input pair sat on the 1 pF holds, and each strobe lifted them 79 to 152 mV and moved the held difference by two to seven times a decision.
      - serious
@@ -238,7 +238,7 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
      - serious
      - Each hold tracks the rectifier whenever it is not holding: both through the settle wait, hold A through its wait and sample, hold B everywhere but the strobes.
      - logic bench (tracking and held-pair checks); whole bench prints each opening and the moves at every strobe
-     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-6: hold A moves at most 1.92 / 0.76 / 1.21 mV from its opening through the strobes at typical / slow_cold / fast_hot, against first decisions of 39.95 / -13.29 / 23.90 mV (the slow_cold one over four strobes of a down trial, whose decision is 1.86 mV: see R16). In the same slow_cold run outside CI on commit 37db332 the tracking holds move 0.008 to 0.015 mV per ns in the 80 ns before they open, with 0.6 to 0.9 mV of ripple peak to peak (2.4 mV of 100 MHz ripple in R-5). R7 (make review-r7 on commit b238cc9, outside CI): the early and late openings of the preset one step below the estimate differ by 2.86 / -38.72 / 0.70 mV against decisions of 38.49 / 7.33 / 23.86 mV at typical / slow_cold / fast_hot, ratios 0.074 / 5.28 / 0.029 (unmet at slow_cold). At slow_cold hold A rises after the cold start with a time constant near 85 ns, far past the 16 cycles (284 ns) of the bench's 12-cycle build; the product's W0 of 72 cycles is about 15 such time constants but was not run. The detector's own nodes settle within about 10 ns, so the slow part comes from the chain after the pilot starts (not identified; the supply capacitors behind the triode headers are the suspects, see R17).
+     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-6: hold A moves at most 1.92 / 0.76 / 1.21 mV from its opening through the strobes at typical / slow_cold / fast_hot, against first decisions of 39.95 / -13.29 / 23.90 mV (the slow_cold one over four strobes of a down trial, whose decision is 1.86 mV: see R16). In the same slow_cold run outside CI on commit 37db332 the tracking holds move 0.008 to 0.015 mV per ns in the 80 ns before they open, with 0.6 to 0.9 mV of ripple peak to peak (2.4 mV of 100 MHz ripple in R-5). R7 (make review-r7 on commit 37db332 with the resample of b238cc9, outside CI): the early and late openings of the preset one step below the estimate differ by 2.86 / -38.72 / 0.70 mV against decisions of 38.49 / 7.33 / 23.86 mV at typical / slow_cold / fast_hot, ratios 0.074 / 5.28 / 0.029 (unmet at slow_cold). At slow_cold hold A rises after the cold start with a time constant near 85 ns, far past the 16 cycles (284 ns) of the bench's 12-cycle build; the product's W0 of 72 cycles is about 15 such time constants but was not run. The detector's own time constants, read from its netlist, are all under about 10 ns, so the slow part comes from the chain after the pilot starts (not identified; the supply capacitors behind the triode headers are the suspects, see R17).
    * - R17
      - The gain misses 12 dB at slow_cold (10.98 dB) and at ss, 1.08 V, 85 C (9.99 dB).
      - serious

@@ -48,24 +48,25 @@ Xs1n d1n cm1 vss rppd w=0.5u l=72u b=0
 Xccm1 cm1 vss cap_cmim w=10u l=10u
 
 * STAGES 2 TO 8
-* Pairs in weak inversion at 37 uA per side into 6 kohm loads. Each stage gives
-* about 4 dB at 850 MHz, where its output capacitance sets the gain, and its
-* low-frequency gain is only the load's gm R. Each even stage splits its tail and
-* joins the two sources with a capacitor, a high-pass near 300 MHz, and each odd
-* stage is ac-coupled, so no stage gains more below 100 MHz than at 850 MHz.
-* With high-impedance loads the chain gained 43 dB more at 50 MHz than at 850 MHz
-* at slow_cold, and the 50 MHz beat of the pilot with the 900 MHz LO at the
-* filter output, 27 dB under the residue, reached the squarer 15 dB over it.
-* The output common mode sits about 0.2 V under vdd, which keeps the next tail
-* in saturation at slow_cold.
+* Pairs in weak inversion at 37 uA per side into 6 kohm loads, whose low-frequency
+* gain gm R is only about 6. Each even stage splits its tail and joins the two
+* sources with a capacitor, and each odd stage is ac-coupled near 150 MHz, so
+* each pair of stages is a band-pass: 9.3 / 8.2 / 9.8 dB at 850 MHz, 0.6 / 2.6 /
+* -1.8 dB at 100 MHz and -8.1 / -5.5 / -11.1 dB at 50 MHz, with its peak of about
+* 10 dB between 420 and 630 MHz (typical / slow_cold / fast_hot, AC from the
+* detector's input, outside CI). With 25 kohm and diode loads the chain gained
+* 43 dB more at 50 MHz than at 850 MHz at slow_cold, and the 50 MHz beat of the
+* pilot with the 900 MHz LO at the filter output, 27 dB under the residue,
+* reached the squarer 15 dB over it. The output common mode sits 0.14 to 0.32 V
+* under vdd over the corners, which leaves the tails 0.21 V or more at slow_cold.
 
 * STAGE 2
-Xm2p d2n d1p t2p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; its own capacitance sets the pole below 1 GHz
+Xm2p d2n d1p t2p vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u  ; its drain and the next gate's capacitance take the stage to about 3.5 dB at 850 MHz
 Xm2n d2p d1n t2n vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=13.36u pd=12.68u
 Xt2p t2p vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; three eighths of the vbn device, 37.5 uA a side
 Xt2n t2n vbn_l vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xcd2 t2p t2n cap_cmim w=10u l=10u                           ; 150 fF, high-pass near 300 MHz with the pair's gm
-Xr2p vdd d2p vss rppd w=1u l=24u b=0                         ; 6 kohm: gm R near 6, pole near 300 MHz
+Xcd2 t2p t2n cap_cmim w=10u l=10u                           ; 150 fF: stage 2 alone is within 3 dB from 200 MHz to 2.5 GHz at typical, 7 dB down at 50 MHz
+Xr2p vdd d2p vss rppd w=1u l=24u b=0                         ; 6 kohm, gm R about 6; its drop of 0.14 / 0.21 / 0.28 V sets the output common mode
 Xr2n vdd d2n vss rppd w=1u l=24u b=0
 
 * COUPLING 3

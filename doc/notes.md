@@ -279,9 +279,9 @@ corner named.
   wandered by 10 to 20 mV at a fixed code, with 2.4 mV of 100 MHz ripple on the tracking hold (run
   R-5). A run of the whole chain at code 18 with the detector's nodes saved (outside CI) showed why:
   the filter output carries the pilot's 50 MHz beat with the 900 MHz LO 27 dB under the residue, and
-  the eight stages, whose 25 kohm loads gave them a pole near 56 MHz at slow_cold (the PMOS diodes
-  carried 3 of 37 uA there), gained 43 dB more at 50 MHz than at 850 MHz (AC from the detector's
-  input: 68 dB against 25 dB). The beat reached the squarer 15 dB over the residue, squared to
+  the eight stages, whose 25 kohm loads gave them most of their gain below 100 MHz at slow_cold (the
+  PMOS diodes beside them carried 3 of 37 uA there), gained 43 dB more at 50 MHz than at 850 MHz (AC
+  from the detector's input on commit 1cbfe9f: 68 dB against 25 dB). The beat reached the squarer 15 dB over the residue, squared to
   100 MHz and compressed the squarer. The detector bench never fed it a 50 MHz line. The stages now
   have 6 kohm loads without diodes, and each even stage splits its tail and joins the sources with
   150 fF (a high-pass near 300 MHz). At 50 MHz the chain gains 58 / 42 / 72 dB less than at 850 MHz
@@ -292,12 +292,19 @@ corner named.
   bench now feeds the beats at 50, 250, 450, 650 and 1050 MHz at the whole chain's levels and prints
   the chain's band shape; new own row detector_beats.
 - **Variants of the detector chain.** Against the 650 MHz beat (the largest near the residue), the
-  2550 MHz image at fast_hot and the spread of the 850 MHz gain (AC runs, outside CI): splitting the
+  2550 MHz image at fast_hot and the spread of the 850 MHz gain (AC runs of variants of commit
+  1cbfe9f's envelope, outside CI): splitting the
   tails alone left a 52 to 60 dB plateau near 200 MHz at slow_cold with the 25 kohm loads; 6 kohm
   loads with 150 fF between the sources (landed) give 29.8 / 24.5 / 32.9 dB; 5 kohm loads at 100 uA
   with 96 fF flatten the gain to 31.1 / 28.6 / 31.3 dB but keep only 28.6 dB of selectivity against
   2550 MHz at fast_hot, which would leave about 10 dB of image margin there; capacitors on stages 6
   and 8 cost as much at 850 MHz as at 2550 MHz, since the stages integrate there.
+- **200 MHz ripple on the tracking hold.** Read in run R-6's waveforms: the 650 and 1050 MHz beats
+  against the residue leave a 200 MHz ripple on hold B in the 80 ns before it opens, 1.35 / 0.64 /
+  2.16 mV peak to peak at typical / slow_cold / fast_hot against first decisions of 39.95 / 13.29 /
+  23.90 mV, and a hold opens on a random phase of it. The squarer's input there shows the residue
+  8 to 19 dB over every other line and no 50 MHz line. At a near tie the ripple can decide, as at
+  fast_hot in the pilot-phase run (open).
 - **Comparator offset, second preamp stage (landed).** The first stage's differential gain is only
   2.3 to 2.8 (DC sweep), so the latch still made about 2.4 mV of input offset. A second PMOS pair
   (12u/0.5u, 25 uA, 20 kohm loads) ahead of the StrongARM and a 3 um2 first pair bring the sigma to
@@ -313,13 +320,13 @@ corner named.
   tracking; sampling hold A again before a down trial costs 16 cycles; input pairs steered by their
   tails instead of swap switches would remove the share but give each strobe its own offset, so that
   the swap check no longer rules out a wrong decision. Not tried yet.
-- **Slow settle after a cold start at slow_cold (open).** In the R7 run on commit b238cc9 (outside
-  CI) the rectifier falls to about 20 mV as the detector powers up, then hold A rises with a time
-  constant near 85 ns and is still 38.7 mV low when it opens after the 16 cycles of the bench's
-  12-cycle build, against a decision of 7.3 mV; typical and fast_hot are within 7.4% and 2.9%. The
-  detector's own nodes settle within about 10 ns, so the slow part is the chain after the pilot
-  starts (the 1 nF group supplies behind triode headers are the suspects). The product's W0 of 72
-  cycles is about 15 such time constants, but no run has used it.
+- **Slow settle after a cold start at slow_cold (open).** In the R7 run on commit 37db332 with the
+  resample of b238cc9 (outside CI) the rectifier falls to about 20 mV as the detector powers up, then
+  hold A rises with a time constant near 85 ns and is still 38.7 mV low when it opens after the 16
+  cycles of the bench's 12-cycle build, against a decision of 7.3 mV; typical and fast_hot are within
+  7.4% and 2.9%. The detector's own time constants, read from its netlist, are all under about 10 ns, so the slow part is the chain
+  after the pilot starts (the 1 nF group supplies behind triode headers are the suspects). The
+  product's W0 of 72 cycles is about 15 such time constants, but no run has used it.
 - **Initial condition on cal_en broke the operating point.** The whole bench held cal_en high at the
   operating point by an initial condition against the kit buffer that drives it. With the new
   detector every operating-point method failed at slow_cold, the transient start left the logic and
