@@ -280,8 +280,9 @@ echo "cal_off_uw = $&cal_off"
 
 * BAND SHAPE
 * Gain from the sources to the squarer's input at the operating point with cal_en
-* high. Below 100 MHz the chain must gain less than at 850 MHz: the LO beats at the
-* filter output lie 27 to 30 dB under the residue there.
+* high. Below 100 MHz the chain must gain less than at 850 MHz: the 50 MHz beat at
+* the filter output lies only 27 / 31 / 43 dB under the residue at slow_cold /
+* typical / fast_hot.
 op
 ac dec 50 10meg 6g
 let squarer_db = db(v(xenv.qp) - v(xenv.qn))

@@ -19,9 +19,10 @@ PILOT = 850e6
 # The notch tank's staircase images of the pilot (3 and 5 times 850 MHz) and tank B's (4 x 900 - 850 MHz)
 IMAGES = (2550e6, 4250e6, 2750e6)
 # Lines at the filter output that are no tank image: the pilot beats with the two LOs onto odd multiples
-# of 50 MHz, the largest at 50 MHz (pilot against the 900 MHz LO) and at 650 and 1050 MHz (the 4250 and
-# 2550 MHz images moved by tank B's 3600 MHz). The detector's chain must not lift them to the residue,
-# so they count with the images at the squarer. 850 MHz is the residue itself.
+# of 50 MHz, the largest at 650 and 1050 MHz (the 4250 and 2550 MHz images moved by tank B's 3600 MHz),
+# and one at 50 MHz (the pilot against the 900 MHz LO) that a chain with gain at low frequency lifts.
+# The detector's chain must not lift them to the residue, so they count with the images at the
+# squarer. 850 MHz is the residue itself.
 BEATS = tuple(k * 50e6 for k in range(1, 22, 2) if k != 17)
 SUPPLY_PRODUCTS = (50e6, 850e6, 950e6)
 IIP3_TONES = (1.0e9, 1.1e9)
