@@ -238,7 +238,7 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
      - serious
      - Each hold tracks the rectifier whenever it is not holding: both through the settle wait, hold A through its wait and sample, hold B everywhere but the strobes.
      - logic bench (tracking and held-pair checks); whole bench prints each opening and the moves at every strobe
-     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-6: hold A moves at most 1.92 / 0.76 / 1.21 mV from its opening through the strobes at typical / slow_cold / fast_hot, against first decisions of 39.95 / -13.29 / 23.90 mV (the slow_cold one over four strobes of a down trial, whose decision is 1.86 mV: see R16). In the same slow_cold run outside CI on commit 37db332 the tracking holds move 0.008 to 0.015 mV per ns in the 80 ns before they open, with 0.6 to 0.9 mV of ripple peak to peak (2.4 mV of 100 MHz ripple in R-5). R7 (make review-r7 on commit 37db332 with the resample of b238cc9, outside CI): the early and late openings of the preset one step below the estimate differ by 2.86 / -38.72 / 0.70 mV against decisions of 38.49 / 7.33 / 23.86 mV at typical / slow_cold / fast_hot, ratios 0.074 / 5.28 / 0.029 (unmet at slow_cold). At slow_cold hold A rises after the cold start with a time constant near 85 ns, far past the 16 cycles (284 ns) of the bench's 12-cycle build; the product's W0 of 72 cycles is about 15 such time constants but was not run. The detector's own time constants, read from its netlist, are all under about 10 ns, so the slow part comes from the chain after the pilot starts (not identified; the supply capacitors behind the triode headers are the suspects, see R17).
+     - Logic bench: 50 cases pass with the tracking and held-pair checks, which failed 49 cases on the earlier sequence. R-6: hold A moves at most 1.92 / 0.76 / 1.21 mV from its opening through the strobes at typical / slow_cold / fast_hot, against first decisions of 39.95 / -13.29 / 23.90 mV (the slow_cold one over four strobes of a down trial, whose decision is 1.86 mV: see R16). In R-6's waveforms, with a quadratic fit over the 80 ns before each opening removed, the holds move 0.002 to 0.015 mV per ns as they open at the three corners, and carry 0.46 to 0.64 mV of ripple peak to peak at slow_cold (2.4 mV of 100 MHz ripple in R-5) and 1.1 to 2.2 mV at 200 MHz at typical and fast_hot (design notes). R7 (make review-r7 on commit 37db332 with the resample of b238cc9, outside CI): the early and late openings of the preset one step below the estimate differ by 2.86 / -38.72 / 0.70 mV against decisions of 38.49 / 7.33 / 23.86 mV at typical / slow_cold / fast_hot, ratios 0.074 / 5.28 / 0.029 (unmet at slow_cold). At slow_cold hold A rises after the cold start with a time constant near 85 ns, far past the 16 cycles (284 ns) of the bench's 12-cycle build; the product's W0 of 72 cycles is about 15 such time constants but was not run. The detector's own time constants, read from its netlist, are all under about 10 ns, so the slow part comes from the chain after the pilot starts (not identified; the supply capacitors behind the triode headers are the suspects, see R17).
    * - R17
      - The gain misses 12 dB at slow_cold (10.98 dB) and at ss, 1.08 V, 85 C (9.99 dB).
      - serious

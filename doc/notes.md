@@ -277,49 +277,51 @@ corner named.
   strobe sets it, so no decision depends on it (open).
 - **Detector chain gained most below 100 MHz.** In the whole circuit at slow_cold the held value
   wandered by 10 to 20 mV at a fixed code, with 2.4 mV of 100 MHz ripple on the tracking hold (run
-  R-5). A run of the whole chain at code 18 with the detector's nodes saved (outside CI) showed why:
-  the filter output carries the pilot's 50 MHz beat with the 900 MHz LO 27 dB under the residue, and
-  the eight stages, whose 25 kohm loads gave them most of their gain below 100 MHz at slow_cold (the
-  PMOS diodes beside them carried 3 of 37 uA there), gained 43 dB more at 50 MHz than at 850 MHz (AC
-  from the detector's input on commit 1cbfe9f: 68 dB against 25 dB). The beat reached the squarer 15 dB over the residue, squared to
-  100 MHz and compressed the squarer. The detector bench never fed it a 50 MHz line. The stages now
-  have 6 kohm loads without diodes, and each even stage splits its tail and joins the sources with
-  150 fF (a high-pass near 300 MHz). At 50 MHz the chain gains 58 / 42 / 72 dB less than at 850 MHz
-  at typical / slow_cold / fast_hot, and at 850 MHz it gains 29.8 / 24.5 / 32.9 dB (against 24.2 /
-  24.3 / 25.5 dB). The squarer now sees the beats 7.9 / 10.4 / 19.1 dB under the residue and the
-  images 18.5 / 28.2 / 18.1 dB under it, the tracking hold's ripple is 0.6 to 0.9 mV peak to peak,
-  and the logic left 18 for 17 at slow_cold (whole bench on this netlist, outside CI). The detector
-  bench now feeds the beats at 50, 250, 450, 650 and 1050 MHz at the whole chain's levels and prints
-  the chain's band shape; new own row detector_beats.
+  R-5). A run of the whole chain at code 18 on commit 1cbfe9f with the detector's nodes saved (outside
+  CI) showed why: the filter output carries the pilot's 50 MHz beat with the 900 MHz LO 27 dB under
+  the residue, and the eight stages, whose 25 kohm loads gave them most of their gain below 100 MHz at
+  slow_cold (the PMOS diodes beside them carried 3 of 37 uA there), gained 43 dB more at 50 MHz than
+  at 850 MHz (AC from the detector's input on commit 1cbfe9f: 68 dB against 25 dB). The beat reached
+  the squarer 15 dB over the residue, squared to 100 MHz and compressed the squarer. The detector
+  bench never fed it a 50 MHz line. The stages now have 6 kohm loads without diodes, and each even
+  stage splits its tail and joins the sources with 150 fF, so each pair of stages is a band-pass that
+  peaks between 420 and 630 MHz. At 50 MHz the chain gains 58 / 42 / 72 dB less than at 850 MHz at
+  typical / slow_cold / fast_hot, and at 850 MHz it gains 29.8 / 24.5 / 32.9 dB (against 24.2 / 24.3 /
+  25.5 dB). The squarer now sees the beats 7.9 / 10.4 / 19.1 dB under the residue and the images 18.5
+  / 28.2 / 18.1 dB under it, the tracking holds' ripple at slow_cold is 0.46 to 0.64 mV peak to peak,
+  and the logic left 18 for 17 at slow_cold (run R-6). The detector bench now feeds the beats at 50,
+  250, 450, 650 and 1050 MHz at the whole chain's levels and prints the chain's band shape; new own
+  row detector_beats.
 - **Variants of the detector chain.** Against the 650 MHz beat (the largest near the residue), the
   2550 MHz image at fast_hot and the spread of the 850 MHz gain (AC runs of variants of commit
-  1cbfe9f's envelope, outside CI): splitting the
-  tails alone left a 52 to 60 dB plateau near 200 MHz at slow_cold with the 25 kohm loads; 6 kohm
-  loads with 150 fF between the sources (landed) give 29.8 / 24.5 / 32.9 dB; 5 kohm loads at 100 uA
-  with 96 fF flatten the gain to 31.1 / 28.6 / 31.3 dB but keep only 28.6 dB of selectivity against
-  2550 MHz at fast_hot, which would leave about 10 dB of image margin there; capacitors on stages 6
-  and 8 cost as much at 850 MHz as at 2550 MHz, since the stages integrate there.
+  1cbfe9f's envelope, outside CI): splitting the tails alone left a 52 to 60 dB plateau near 200 MHz
+  at slow_cold with the 25 kohm loads; 6 kohm loads with 150 fF between the sources (landed) give 29.8
+  / 24.5 / 32.9 dB; 5 kohm loads at 100 uA with 96 fF flatten the gain to 31.1 / 28.6 / 31.3 dB but
+  keep only 28.6 dB of selectivity against 2550 MHz at fast_hot, which would leave about 10 dB of
+  image margin there; capacitors on stages 6 and 8 cost as much at 850 MHz as at 2550 MHz, since the
+  stages integrate there.
 - **200 MHz ripple on the tracking hold.** Read in run R-6's waveforms: the 650 and 1050 MHz beats
   against the residue leave a 200 MHz ripple on hold B in the 80 ns before it opens, 1.35 / 0.64 /
-  2.16 mV peak to peak at typical / slow_cold / fast_hot against first decisions of 39.95 / 13.29 /
-  23.90 mV, and a hold opens on a random phase of it. The squarer's input there shows the residue
-  8 to 19 dB over every other line and no 50 MHz line. At a near tie the ripple can decide, as at
-  fast_hot in the pilot-phase run (open).
-- **Comparator offset, second preamp stage (landed).** The first stage's differential gain is only
-  2.3 to 2.8 (DC sweep), so the latch still made about 2.4 mV of input offset. A second PMOS pair
+  2.16 mV peak to peak after a quadratic fit is removed at typical / slow_cold / fast_hot against
+  first decisions of 39.95 / 13.29 / 23.90 mV, and a hold opens on a random phase of it. In the 200 ns
+  before done the squarer's input shows the residue 8 to 19 dB over every other line and no 50 MHz
+  line. At a near tie the ripple is as large as the decision, as in the wrong fast_hot decision of the
+  pilot-phase run, whose holds were 1.6 mV apart (open).
+- **Comparator offset, second preamp stage (landed).** The first stage's differential gain is only 2.3
+  to 2.8 (DC sweep), so the latch still made about 2.4 mV of input offset. A second PMOS pair
   (12u/0.5u, 25 uA, 20 kohm loads) ahead of the StrongARM and a 3 um2 first pair bring the sigma to
-  2.00 / 2.14 mV at slow_cold / fast_hot (comparator_offset, 10 draws), at 0.046 / 0.144 mW static.
-  The SR latch's pull-up on q_b is twice its pair, so it powers up with cmp low.
+  2.00 / 2.14 mV at slow_cold / fast_hot (comparator_offset on commit 37db332, 10 draws), at 0.046 /
+  0.144 mW static. The SR latch's pull-up on q_b is twice its pair, so it powers up with cmp low.
 - **Near tie after an up trial (open).** At slow_cold the preset 18 lost its up trial by 13.3 mV and
   won the down trial against 17 by 1.86 mV, since the null lay 0.29 step from 17 (residues 0.6 dB
-  apart). Each swap edge moves the holds toward each other by about 3% of their difference (the
-  3 um2 pair's gate), so the up trial moved the held difference 0.80 mV, and hold A, which is not
-  sampled again before the down trial, kept 0.76 mV of it into that decision: 0.43 of it against
-  the 10% of hold_kick (whole bench on this netlist, outside CI). Holds of 5 pF would cut the share
-  fivefold but settle with about 115 ns behind the rectifier's 9 kohm, too slow for the 16 cycles of
-  tracking; sampling hold A again before a down trial costs 16 cycles; input pairs steered by their
-  tails instead of swap switches would remove the share but give each strobe its own offset, so that
-  the swap check no longer rules out a wrong decision. Not tried yet.
+  apart). Each swap edge moves the holds toward each other by about 3% of their difference (the 3 um2
+  pair's gate), so the up trial moved the held difference 0.80 mV, and hold A, which is not sampled
+  again before the down trial, kept 0.76 mV of it into that decision: 0.43 of it against the 10% of
+  hold_kick (run R-6). Holds of 5 pF would cut the share fivefold but, by estimate, settle with about
+  115 ns behind the rectifier's 9 kohm, too slow for the 16 cycles of tracking; sampling hold A again
+  before a down trial costs 16 cycles; input pairs steered by their tails instead of swap switches
+  would remove the share but give each strobe its own offset, so that the swap check no longer rules
+  out a wrong decision. Not tried yet.
 - **Slow settle after a cold start at slow_cold (open).** In the R7 run on commit 37db332 with the
   resample of b238cc9 (outside CI) the rectifier falls to about 20 mV as the detector powers up, then
   hold A rises with a time constant near 85 ns and is still 38.7 mV low when it opens after the 16
