@@ -74,6 +74,9 @@ timed.
 A second clean-clone run on commit 9077a4b (run R-7, the same netlists and every figure the same as
 R-6's) exited 0 with SIGNOFF OPEN in 38.7 minutes and 159 CPU minutes, with no other run on the
 machine. Its power bench took 235.2 s, so it is 40.5 units, and the whole bench took 7.7 / 9.7 / 7.6.
+A third, run R-8 on commit 3bf50c5 (comments and documents changed since R-7), again gave every figure
+the same, exit 0 and SIGNOFF OPEN, in 36.1 minutes and 155 CPU minutes: 41.7 units by its power bench
+(222.8 s), whole bench 7.7 / 9.5 / 7.8. All three runs are over the 40-unit budget (pending, ci_time).
 
 The calibration path draws 0.91 / 0.51 / 1.47 mW while cal_en is high (envelope and comparator,
 detector bench on commit 37db332, outside CI) and about 1 / 1 / 2 uW with cal_en low; the power row is
