@@ -19,9 +19,11 @@ test: deps cosim
 whole: deps cosim
 	signoff sim $(CONFIG) whole --corner typical
 
-# CPU seconds per simulated ns of the power bench (0.15 us of the whole IP) and the whole bench
+# CPU time of every bench that a row names, in units of the power bench's CPU time at typical on the same
+# machine (CORNERS=typical,slow_cold,fast_hot for all three)
+CORNERS ?= typical
 cpu-rate: deps cosim
-	$(PYTHON) benches/cpu_rate.py $(CONFIG) build/cpu_rate power:150 whole
+	$(PYTHON) benches/cpu_rate.py $(CONFIG) build/cpu_rate $(CORNERS)
 
 # Review runs outside CI, at the three corners: the block benches that no row names, the detector
 # minimum against the residue minimum (review finding R5), the first hold after a cold start against

@@ -1,11 +1,14 @@
-import re
+"""CPU time of every bench that a row names, in units of the power bench's own CPU time on the same
+machine. A unit makes budgets hold on any machine: the same run has taken 2.4 times longer on one
+machine than on another. Each bench runs at the corners given (typical by default) with its rows'
+mismatch samples, one signoff sim each, and its CPU time is what that command and its children used."""
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-# Each argument is BENCH or BENCH:NS. A bench without NS must print its own simulated_ns.
-FIGURE = re.compile(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)")
+REFERENCE = "power"
 
 
 def children_cpu():
@@ -13,33 +16,57 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def main(config, out, benches):
-    for argument in benches:
-        bench, _, simulated = argument.partition(":")
-        before = children_cpu()
-        command = ["signoff", "sim", config, bench, "--corner", "typical", "--out", str(Path(out) / bench)]
-        done = subprocess.run(command, capture_output=True, text=True)
-        seconds = children_cpu() - before
-        print(done.stdout, end="")
-        if done.returncode:
-            print(done.stderr, end="", file=sys.stderr)
-            return done.returncode
-        found = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-        if simulated:
-            nanoseconds = float(simulated)
-        elif "simulated_ns" in found:
-            nanoseconds = found["simulated_ns"]
-        else:
-            print(f"{bench} printed no simulated_ns", file=sys.stderr)
-            return 1
-        print(f"{bench}_cpu_seconds = {seconds:.1f}")
-        print(f"{bench}_simulated_ns = {nanoseconds:.1f}")
-        print(f"{bench}_cpu_seconds_per_ns = {seconds / nanoseconds:.3f}")
+def named_benches(config):
+    """Benches that a row of the configuration or its included files names, in the order first named.
+    A row whose bench is not built yet (a pending row) names no bench of the configuration."""
+    files, rows, benches = [Path(config)], [], []
+    while files:
+        data = tomllib.loads(files.pop(0).read_text())
+        included = data.get("include", [])
+        files += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        rows += data.get("spec", [])
+        benches += [bench["name"] for bench in data.get("bench", [])]
+    named = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench in benches and bench not in named:
+            named.append(bench)
+    return named
+
+
+def timed(config, out, bench, corners, cores):
+    before = children_cpu()
+    command = ["signoff", "sim", config, bench, "--corner", corners, "-j", str(cores), "--out", str(Path(out) / bench)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        print(done.stdout + done.stderr, end="", file=sys.stderr)
+        raise RuntimeError(f"signoff sim {bench} failed with exit {done.returncode}")
+    return children_cpu() - before
+
+
+def main(config, out, corners="typical", cores="4"):
+    benches = named_benches(config)
+    if REFERENCE not in benches:
+        print(f"no row names the {REFERENCE} bench, so there is no unit", file=sys.stderr)
+        return 1
+    try:
+        unit = timed(config, out, REFERENCE, "typical", 1)
+        print(f"unit_cpu_seconds = {unit:.1f}   # the {REFERENCE} bench at typical")
+        total = 0.0
+        for bench in benches:
+            seconds = unit if bench == REFERENCE and corners == "typical" else timed(config, out, bench, corners, int(cores))
+            total += seconds
+            print(f"{bench}_cpu_seconds = {seconds:.1f}")
+            print(f"{bench}_units = {seconds / unit:.2f}")
+        print(f"named_benches_units = {total / unit:.2f}   # at {corners}")
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 4:
-        print("usage: cpu_rate.py CONFIG OUT BENCH[:NS] ...", file=sys.stderr)
+    if not 3 <= len(sys.argv) <= 5:
+        print("usage: cpu_rate.py CONFIG OUT [CORNERS [CORES]]", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(sys.argv[1], sys.argv[2], sys.argv[3:]))
+    sys.exit(main(*sys.argv[1:]))

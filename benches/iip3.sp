@@ -24,13 +24,13 @@ Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code=16
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(emf_p) v(emf_n)
-tran 5p 250n 0 10p
+tran 5p 130n 0 10p
 linearize v(out_p) v(out_n) v(emf_p) v(emf_n)
 wrdata two_tone.txt v(out_p) v(out_n) v(emf_p) v(emf_n)
 alterparam tone=0
 alterparam small=0.004
 reset
-tran 5p 250n 0 10p
+tran 5p 130n 0 10p
 linearize v(out_p) v(out_n) v(emf_p) v(emf_n)
 wrdata single.txt v(out_p) v(out_n) v(emf_p) v(emf_n)
 .endc

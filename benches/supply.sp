@@ -18,7 +18,7 @@ Xdut vdd 0 rf_p rf_n out_p out_n lo900_0 lo900_1 lo900_2 lo900_3 lo850_0 lo850_1
 Xdrive vdd 0 lo900_0 lo900_1 lo900_2 lo900_3 lo850_0 lo850_1 lo850_2 lo850_3 out_p out_n chip_drive
 Xcode vdd 0 trim0 trim1 trim2 trim3 trim4 fixed_code code=16
 
-.tran 5p 130n 0 10p
+.tran 5p 110n 0 10p
 .save v(out_p) v(out_n) v(emf_p) v(emf_n)
 .control
 set wr_singlescale

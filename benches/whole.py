@@ -15,23 +15,36 @@ PILOT_DBM = -21.0
 TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
 
 # TRIM ESTIMATE
-# The chain first warms up at the logic's reset code, since the notch tank takes about seven time
-# constants to start and a cold code misplaces the fit by up to a code at slow_cold. Each measured
-# code then settles from the one before.
+# The chain warms up at the logic's reset code, since the notch tank takes about seven time constants
+# to start. The end of the warm-up is the first estimate window, at the reset code; the second code then
+# settles from it. At slow_cold the ratio of the branches at code 16 still moved 0.2% in 10 ns at 180 ns,
+# settling with about 38 ns, and a window there put the estimate at 16.28 where the residues read
+# before the holds put the best at 17 (design notes), so slow_cold warms up for 260 ns. A warm-up past
+# the search's wait after reset is kept going by loading the reset code again.
 WARMUP_CODE = 16
-WARMUP = {"typical": 140e-9, "slow_cold": 180e-9, "fast_hot": 120e-9}
-ESTIMATE_CODES = (12, 20)
+WARMUP = {"typical": 140e-9, "slow_cold": 260e-9, "fast_hot": 120e-9}
+ESTIMATE_CODES = (WARMUP_CODE, 20)
 CODE_SETTLE = 80e-9
 WINDOW = 20e-9             # 850 and 900 MHz are whole bins of 20 ns, as are their LO products
+# The preset code is set in the bench once the run has stopped after the estimate; its levels replace the
+# last estimate code's 1 ns after the stop, and the logic loads it on the first clock edge at least this
+# long after the stop. preset_en is sampled only on that edge.
+PRESET_SETUP = 2e-9
 
 # CALIBRATION FROM THE PRESET
 # The preset lies one step from the estimated best, below it or above it by corner. From below the
-# first trial wins and the logic is done 32 cycles after the preset edge; from above it loses and
-# the down trial wins after 48.
+# first trial wins and the logic is done 28 cycles after the preset edge; from above it loses and
+# the down trial wins after 44.
 PRESET_SIDE = {"typical": -1, "slow_cold": 1, "fast_hot": -1}
 CLOCK_PERIOD = 1 / 56.25e6
-SETTLE_CYCLES = 12         # W0 of the bench's build of the search
-LONGEST_PATH_CYCLES = 48
+# The bench's build of the search waits W0 = 8 cycles after the preset, as long as the product's W after
+# any trim change: the chain is warm and the preset lies at most four codes from the last estimate code.
+# A load must come before the wait and the sample after reset or after the last load run out (W0 plus
+# SAMPLE), or the search would move the code for a trial.
+SETTLE_CYCLES = 8
+SAMPLE_CYCLES = 4
+LONGEST_PATH_CYCLES = 44
+LIBRARY = "cal_search_w8.so"
 
 # GAIN WINDOW AFTER DONE (time since done)
 # The tone starts at done. Its 900 MHz part through the notch path settles with the notch tank's
@@ -68,12 +81,21 @@ def first_edge_after(moment):
 
 def estimate_plan(corner):
     """The clock edge that loads each estimate code and the start of its window, counted from a reset at
-    time zero. Every load comes before the search's settle wait runs out, so it never starts a trial."""
+    time zero. The reset code's window closes the warm-up and needs no load (None); a load of the reset code
+    with no window (None) only restarts the search's wait. Every load comes before the search's settle wait
+    and sample run out, so it never starts a trial."""
     warmup = WARMUP.get(corner, max(WARMUP.values()))
-    plan, moment, previous = [], warmup, 0
-    for code in ESTIMATE_CODES:
+    window = round(warmup / GRID) * GRID
+    wait = SETTLE_CYCLES + SAMPLE_CYCLES
+    plan, previous = [], 0
+    while first_edge_after(window + WINDOW) - previous >= wait:
+        previous += wait - 1
+        plan.append((WARMUP_CODE, previous, None))
+    plan.append((WARMUP_CODE, None, window))
+    moment = window + WINDOW
+    for code in ESTIMATE_CODES[1:]:
         load = first_edge_after(moment)
-        if load - previous >= SETTLE_CYCLES:
+        if load - previous >= wait:
             raise BenchError(f"code {code} would load {load - previous} cycles after the last, past the settle wait")
         window = round((edge(load) + 1e-9 + CODE_SETTLE) / GRID) * GRID
         plan.append((code, load, window))
@@ -83,7 +105,7 @@ def estimate_plan(corner):
 
 def fit_windows(wave, plan):
     """The trim fit from the estimate windows, the reference branch's mean phasor and its drift between them."""
-    found = {code: figures.pilot_phasors(wave, window, WINDOW, PAIRS) for code, _, window in plan}
+    found = {code: figures.pilot_phasors(wave, window, WINDOW, PAIRS) for code, _, window in plan if window is not None}
     references = [values["reference"] for values in found.values()]
     fitted = figures.fit_trim({code: (values["notch"] / values["reference"], values["output"] / values["reference"])
                                for code, values in found.items()})
@@ -95,7 +117,7 @@ def estimate(env, folder):
     does not depend on the amplifier's load. The review benches use it; the whole bench estimates inside
     its calibration run."""
     plan, stop = estimate_plan(env["corner"])
-    segments = [(0.0, WARMUP_CODE), *((edge(load) + 1e-9, code) for code, load, _ in plan)]
+    segments = [(0.0, WARMUP_CODE), *((edge(load) + 1e-9, code) for code, load, _ in plan if load is not None)]
     nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"
     chain = deck.chain_without(["Xenvelope", "Xcomparator"], folder)
     lines = [*deck.chip_lines(env), f".include {chain}", *pilot_lines(figures.emf_of_dbm(PILOT_DBM)),
@@ -138,6 +160,8 @@ def code_lines(plan, estimate_stop, vdd):
     for bit in range(5):
         points, level = ["0 0"], 0.0
         for code, load, _ in plan:
+            if load is None:
+                continue
             new = vdd * ((code >> bit) & 1)
             change = edge(load) - CLOCK_PERIOD / 2
             points += [f"{change:.6g} {level:.4g}", f"{change + 80e-12:.6g} {new:.4g}"]
@@ -168,7 +192,7 @@ def logic_lines():
         "Abridge_in [cmp_a pc4_a pc3_a pc2_a pc1_a pc0_a] [cmp_d pc4 pc3 pc2 pc1 pc0] to_logic",
         ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
         "Alogic [clk rst_n start cmp_d preset_en pc4 pc3 pc2 pc1 pc0] [t4 t3 t2 t1 t0 sa sb st sw ce dn] search",
-        '.model search d_cosim simulation="./cal_search_w12.so"',
+        f'.model search d_cosim simulation="./{LIBRARY}"',
         "Abridge_out [t4 t3 t2 t1 t0 sa sb st sw ce dn] [t4_a t3_a t2_a t1_a t0_a sa_a sb_a st_a sw_a ce_a done] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
         *(f"Xbuf_{net} {port} {net}_a vdd_logic 0 sg13g2_buf_1" for net, port in ports.items()),
@@ -189,19 +213,19 @@ def calibrate(env, folder, side):
     """One run: the estimate codes, a stop to place the preset one step from the estimated best, then the
     search from that preset until it is done, and the passband windows. Starting the search on a chain
     that the estimate has warmed stands for a calibration restarted on a powered chip with the pilot on."""
-    library = deck.ROOT / "build" / "cal_search_w12.so"
+    library = deck.ROOT / "build" / LIBRARY
     if not library.is_file():
         raise BenchError(f"{library} is missing; run make first")
-    link = folder / "cal_search_w12.so"
+    link = folder / LIBRARY
     link.unlink(missing_ok=True)
     link.symlink_to(library)
     vdd = float(env["vdd"])
     plan, estimate_stop = estimate_plan(env["corner"])
-    final_load = first_edge_after(estimate_stop + CLOCK_PERIOD)
+    final_load = first_edge_after(estimate_stop + PRESET_SETUP)
     _, end = after_done(env["corner"])
     limit = edge(final_load + LONGEST_PATH_CYCLES + 1) + end + 20e-9
     stop = limit + 200e-9
-    (folder / "stimulus.txt").write_text(stimulus([load for _, load, _ in plan] + [final_load], stop))
+    (folder / "stimulus.txt").write_text(stimulus([load for _, load, _ in plan if load is not None] + [final_load], stop))
 
     tone = gate(0.0, 2e-9)
     estimate_nodes = " ".join(f"v({node})" for pair in PAIRS.values() for node in pair) + " v(emf_p) v(emf_n)"

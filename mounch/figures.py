@@ -12,8 +12,12 @@ import numpy as np
 from . import spectrum
 
 WINDOW = 160e-9
-# Every tone of the supply bench and every LO product lies on a 25 MHz grid, so 40 ns is coherent.
-SUPPLY_WINDOW = 40e-9
+# Every tone of the supply and iip3 benches and every LO product lies on the 50 MHz grid, so 20 ns is
+# coherent. On run R-8's supply waveforms one 20 ns window read the products within 0.25 dB and the gain
+# within 0.02 dB of a 40 ns one. iip3 keeps two periods, since its third-order product is some 67 dB
+# under the tones: 40 ns read 0.3 dB under R-8's 160 ns.
+SUPPLY_WINDOW = 20e-9
+IIP3_WINDOW = 40e-9
 MAIN = 900e6
 PILOT = 850e6
 # The notch tank's staircase images of the pilot (3 and 5 times 850 MHz) and tank B's (4 x 900 - 850 MHz)
@@ -102,14 +106,14 @@ def smallest_margin(margins, lines):
     return min(margins[line] for line in lines)
 
 
-def iip3(two_tone, single, start, source_ohms=SOURCE_OHMS):
+def iip3(two_tone, single, start, length=IIP3_WINDOW, source_ohms=SOURCE_OHMS):
     """Out-of-band IIP3 from two equal tones at 1.0 and 1.1 GHz. Their 900 MHz product is referred to the input
     by the in-band gain, taken from a second run with a small 900 MHz tone alone."""
     low, high = IIP3_TONES
     product = 2 * low - high
-    emf = available(two_tone, [low], start)[low]
-    out = output(two_tone, [product], start)[product]
-    gain = gain_db(single, product, start)
+    emf = available(two_tone, [low], start, length)[low]
+    out = output(two_tone, [product], start, length)[product]
+    gain = gain_db(single, product, start, length)
     tone_dbm = dbm_of_emf(emf.amplitude, source_ohms)
     product_in = out.amplitude / 10 ** (gain / 20)
     ratio_db = spectrum.gain_db(spectrum.Tone(low, emf.amplitude / 2, 0), spectrum.Tone(product, product_in, 0))

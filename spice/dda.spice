@@ -10,13 +10,14 @@ Xrt vbp tbias vss rppd w=0.5u l=19u b=0         ; about 10 kohm
 Xct tbias vdd cap_cmim w=40u l=40u              ; about 2.4 pF, holds vsg against a supply tone
 
 * REFERENCE PAIR
-Xtr1 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u    ; 2.1 vbp devices each, seven a pair for 1.55 mA at typical: the output is capacitive at 900 MHz, so gain follows gm
+Xtr1 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u    ; 2.1 vbp devices each, eight a pair for 1.77 mA at typical: the output is capacitive at 900 MHz, so gain follows gm
 Xtr2 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtr3 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtr4 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtr5 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtr6 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtr7 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
+Xtr8 tail_r tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u    ; the eighth unit gave 0.3 dB of passband at slow_cold
 Xr1 out_n inr_p tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u  ; short L for bandwidth, bulk at vdd lifts the source for drain headroom
 Xr2 out_p inr_n tail_r vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 
@@ -28,6 +29,7 @@ Xtn4 tail_n tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=3
 Xtn5 tail_n tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtn6 tail_n tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xtn7 tail_n tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
+Xtn8 tail_n tbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 Xn1 out_p inn_p tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 Xn2 out_n inn_n tail_n vdd sg13_lv_pmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 

@@ -1,19 +1,20 @@
 .subckt gm1 vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density. The inverters leave it 0.18 V at
-* typical, 9 mV inside triode, and 0.05 V at slow_cold. The 50 MHz rejection comes from the
-* supply capacitor, not from the header's output resistance.
+* The header and its diode run at a sixteenth of the vbp current density, so that the header's triode
+* resistance at ss and 1.08 V is low: the inverters leave it 40 mV at slow_cold (54 mV at a quarter of
+* the density), and 0.17 V at typical, 33 mV over its saturation voltage. The 50 MHz rejection at the
+* slow corners comes from the supply capacitor, not from the header's output resistance.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; long L for matching in the local mirror
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; the header is 115 times this diode
+Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; the header is 115 times this diode
 
 * HEADER
-* The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
-Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF, corner near 13 MHz, well under the 50 MHz tone
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=2300u l=0.5u ng=460 as=438.5p ad=437p ps=2487u pd=2474.8u  ; 5.75 mA, 575 uA for each pair of units: gm1 gains more from current than from units
+* The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
+Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against some 40 pF of gates; 5 kohm did not settle in 1 us at slow_cold
+Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF beside the header's own gate capacitance to vdd
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=9200u l=0.5u ng=1840 as=1754p ad=1748p ps=9948u pd=9899.2u  ; 5.75 mA, 575 uA for each pair of units; four times the first width lifts gm1 0.44 dB at slow_cold
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -54,18 +55,18 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 .subckt gm2r vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density. The inverters leave it 0.2 V at
-* typical, 13 mV over its saturation voltage, and 0.06 V at slow_cold, where it is in triode.
+* The header and its diode run at a sixteenth of the vbp current density, as in gm1: the inverters leave
+* the header 47 mV at slow_cold (61 mV at a quarter of the density), in triode, and 0.2 V at typical.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
+Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; one fortieth of the header in gm2r, one sixtieth in gm2n
 
 * HEADER
-* The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
+* The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
+Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=800u l=0.5u ng=160 as=153.5p ad=152p ps=871.4u pd=860.8u  ; 2 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=3200u l=0.5u ng=640 as=614p ad=608p ps=3485.6u pd=3443.2u  ; 2 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -94,18 +95,18 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 .subckt gm2n vdd vss vbp in_p in_n out_p out_n
 
 * HEADER BIAS
-* The header runs at a quarter of the vbp current density. The inverters leave it 0.2 V at
-* typical, 13 mV over its saturation voltage, and 0.06 V at slow_cold, where it is in triode.
+* The header and its diode run at a sixteenth of the vbp current density, as in gm1: the inverters leave
+* the header 47 mV at slow_cold (61 mV at a quarter of the density), in triode, and 0.2 V at typical.
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u       ; one tenth of a 200 um header slice
+Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; one fortieth of the header in gm2r, one sixtieth in gm2n
 
 * HEADER
-* The gate copy is filtered to vdd, so vsg and the group current do not follow a supply tone.
-Xrg pd gate vss rppd w=1u l=19u b=0                      ; about 5 kohm against some 10 pF of gates
+* The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
+Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240 as=229.5p ad=228p ps=1301.8u pd=1291.2u  ; 3 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=4800u l=0.5u ng=960 as=918p ad=912p ps=5207.2u pd=5164.8u  ; 3 mA, 500 uA for each pair of units
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 

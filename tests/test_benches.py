@@ -37,24 +37,42 @@ def test_stimulus_resets_once_and_raises_preset_around_each_load():
     assert changes(table, 3, "0s") == [pytest.approx(0.75 * period), pytest.approx(16.75 * period)]
 
 
-def test_estimate_codes_load_inside_the_settle_wait():
-    plan, stop = whole.estimate_plan("slow_cold")
-    loads = [load for _, load, _ in plan]
-    assert [code for code, _, _ in plan] == list(whole.ESTIMATE_CODES)
-    assert all(later - earlier < whole.SETTLE_CYCLES for earlier, later in zip([0, *loads], loads))
-    # each window starts after the code's settle and the run stops at the end of the last window
-    assert all(window >= whole.edge(load) + whole.CODE_SETTLE for _, load, window in plan)
+@pytest.mark.parametrize("corner", ["typical", "slow_cold", "fast_hot"])
+def test_estimate_codes_load_inside_the_settle_wait(corner):
+    plan, stop = whole.estimate_plan(corner)
+    measured = [(code, load, window) for code, load, window in plan if window is not None]
+    assert [code for code, _, _ in measured] == list(whole.ESTIMATE_CODES)
+    # the reset code's window closes the warm-up and needs no load; other loads of it only restart the wait
+    assert measured[0][:2] == (whole.WARMUP_CODE, None)
+    assert measured[0][2] == pytest.approx(whole.WARMUP[corner])
+    assert all(code == whole.WARMUP_CODE for code, _, window in plan if window is None)
+    loads = [load for _, load, _ in plan if load is not None]
+    assert loads == sorted(loads)
+    wait = whole.SETTLE_CYCLES + whole.SAMPLE_CYCLES
+    assert all(later - earlier < wait for earlier, later in zip([0, *loads], loads))
+    # each loaded code's window starts after its settle and the run stops at the end of the last window
+    assert all(window >= whole.edge(load) + whole.CODE_SETTLE for _, load, window in measured[1:])
+    assert measured[1][2] >= measured[0][2] + whole.WINDOW
     assert stop == pytest.approx(plan[-1][2] + whole.WINDOW)
 
 
-def test_estimate_refuses_a_warmup_past_the_settle_wait(monkeypatch):
-    monkeypatch.setitem(whole.WARMUP, "typical", 15 * whole.CLOCK_PERIOD)
+def test_a_long_warmup_reloads_the_reset_code(monkeypatch):
+    monkeypatch.setitem(whole.WARMUP, "typical", 40 * whole.CLOCK_PERIOD)
+    plan, _ = whole.estimate_plan("typical")
+    reloads = [load for _, load, window in plan if window is None]
+    assert len(reloads) >= 3
+    assert whole.edge(reloads[-1]) < 40 * whole.CLOCK_PERIOD
+
+
+def test_estimate_refuses_a_code_settle_past_the_wait(monkeypatch):
+    monkeypatch.setattr(whole, "CODE_SETTLE", 15 * whole.CLOCK_PERIOD)
+    monkeypatch.setattr(whole, "ESTIMATE_CODES", (whole.WARMUP_CODE, 20, 24))
     with pytest.raises(deck.BenchError, match="settle wait"):
         whole.estimate_plan("typical")
 
 
 def test_preset_code_levels_follow_the_plan():
-    plan = [(12, 8, 0.0), (20, 14, 0.0)]
+    plan = [(16, None, 0.0), (12, 8, 0.0), (20, 14, 0.0)]
     lines = whole.code_lines(plan, 300e-9, 1.2)
     pwl = {line.split()[0]: [float(value) for value in line.split("pwl(")[1].rstrip(")").split()] for line in lines
            if line.startswith("Vplan")}

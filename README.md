@@ -114,7 +114,7 @@ Python 3 with numpy, scipy and pytest (installed by the make targets below).
 | `make whole` | Builds the logic for d_cosim and runs the whole circuit at the typical corner, printing gain and rejection |
 | `make test` | Builds the logic and runs the tests: the FFT routine and bench figures (pytest), the logic bench in Verilator and the reset test in Icarus |
 | `signoff run signoff/mounch.toml` | Every row at every corner, as CI runs it |
-| `make cpu-rate` | CPU seconds per simulated ns of the power and whole benches at typical |
+| `make cpu-rate` | CPU time of every bench that a row names, in units of the power bench at typical (CORNERS=... for more corners) |
 | `make review` | The review runs outside CI at the three corners: block benches, the R5 and R7 benches, the pilot-phase decisions (`make review-phase`) and the desense level |
 
 CI (`.ci/run`) installs the Python packages, runs `make all`, `make test` and `signoff run` on each

@@ -379,8 +379,71 @@ corner named.
   gave a first step of 1.83%, a span of 1.572 and 3.3 degrees of drift, but |H(900)| at code 31
   was only 15.7 dB under the centre. It costs about 1 dB more of V_r, and slow_cold is not yet run.
 
+## Gain at the slow corners (R17)
+
+- **Headers in triode cost the slow corners' gain.** At slow_cold the inverters need about 1.02 V for
+  their current and leave the headers 54 mV (gm1) and 61 mV (gm2r, gm2n), and at ss, 1.08 V, 85 C 90 and
+  103 mV, where they draw more current. The chain then read 11.14 dB at slow_cold and 10.07 dB at the hot
+  crossing against 14.69 dB at typical. With every header replaced by a short (a bound, not a circuit)
+  it read 14.66 and 13.83 dB, so nearly the whole loss is the headers' drop. The drop is also what
+  filters the supply tone there, against the 1 nF on each group's supply.
+- **Directions tried.** One run each, outside CI, on the netlist of 042f490 with the change named: the
+  supply bench's chain at code 16 with its 900 MHz tone and no supply tone, pilot or mismatch, gain read
+  from 90 to 110 ns (the typical column from the same chain with the supply tone on, which moved the
+  chosen circuit's gain by 0.005 dB); gm_gain for the groups alone. Width changes scale each header and its diode together,
+  so the mirror ratio and the typical current stay.
+
+  | Direction | slow_cold | ss, 1.08 V, 85 C | typical | Note |
+  |---|---|---|---|---|
+  | First circuit | 11.14 dB | 10.07 dB | 14.69 dB | 17.78 mW (R-6) |
+  | gm1's header a short (bound) | 12.87 dB | 11.93 dB | | |
+  | gm2r's and gm2n's headers shorts (bound) | 12.94 dB | 11.99 dB | | |
+  | Every header a short (bound) | 14.66 dB | 13.83 dB | | |
+  | Headers and diodes at L = 0.13 um | | | | gm_gain: gm1 16.64 mS at slow_cold against 18.25, header drop 77 mV |
+  | Headers and diodes at L = 0.25 um | | | | gm_gain: gm1 18.26 mS, no change |
+  | Headers and diodes twice as wide | | | | gm_gain: gm1 18.78 mS, drop 46 mV |
+  | Headers and diodes four times as wide | 12.05 dB | 10.97 dB | 15.10 dB | drop 40 mV; did not settle in 1.2 us at slow_cold behind the 5 kohm gate resistor |
+  | Headers and diodes eight times as wide | 12.37 dB | 11.26 dB | | with a 1 kohm gate resistor it still did not settle in 1.2 us at any corner |
+  | Amplifier with an eighth tail unit a pair | 11.44 dB | | | |
+  | Feedback resistors 60 kohm | 11.08 dB | | | |
+  | Twelve gm1 units a side | 11.16 dB | 10.05 dB | | |
+  | Four times as wide, each local reference an ideal 50 uA (bound) | 12.76 dB | 11.17 dB | | the reference falls to 0.74 / 0.84 of typical at slow_cold / the hot crossing |
+  | The same at an ideal 75 uA (bound) | 13.27 dB | 12.02 dB | | |
+  | Eight times as wide, ideal 50 / 75 uA (bound) | 13.05 / 13.52 dB | 11.46 / 12.29 dB | | |
+  | Four times as wide, 1 kohm gate resistor, eighth tail unit (chosen) | 12.36 dB | 10.83 dB | 15.30 dB | 19.04 mW; start-up 618 / 777 / 482 ns |
+
+  The amplifier alone (dda_bias) read 4.50 dB at the hot crossing against 5.96 dB at typical, with its
+  outputs at 0.41 V against 0.32 V, because its pull-up lifts the load gates by a share of vdd. A
+  6 kohm pull-up took the hot crossing to 4.91 dB but typical to 5.34 and fast_hot to 2.27 dB, a
+  7 kohm one gave 4.76 / 5.84 / 3.68 dB, and a PMOS current source from vbp in its place 4.93 / 5.92 /
+  3.32 dB, so the pull-up stays. The eighth tail unit lifts the outputs further and costs 0.14 dB at the
+  hot crossing.
+- **What is left.** The bounds show that the gain at both slow corners needs more header gate drive
+  there than the mirror gives, since the reference current falls to 0.74 of typical at slow_cold and
+  0.84 at the hot crossing: a local reference held at typical's 50 uA would give slow_cold its 13 dB
+  target, and the hot crossing needs about 1.5 times typical's. That is a second reference beside the
+  one that the plan mirrors to every header and tail, so it needs its own review first (open). Wider
+  headers alone give less for each doubling and slow the header's gate at start-up.
+- **Supply products behind the wider headers.** The same chain with its 20 mV supply tone (no mismatch)
+  gave worst products of 45.7 / 41.6 / 45.8 dB at typical / slow_cold / fast_hot with the chosen
+  circuit, against 43.9 / 42.7 dB at typical / slow_cold before. Cleaning one block's supply at a time
+  (the rest on the toned supply) showed what the products come from: at typical the 950 MHz product fell
+  from -43.9 to -52.8 dBc with the LO drivers on a clean supply and to -46.7 dBc with the amplifier on
+  one, while at slow_cold a clean supply for the LO drivers (-41.2 dBc) or for the three groups
+  (-40.7 dBc) made it larger than -42.7 dBc, so the contributions there partly cancel.
+
 ## Benches
 
+- **Estimate window at the end of a short warm-up.** To save the whole bench a code's settle, the first
+  estimate window was moved to the end of the warm-up at the reset code 16. At typical and fast_hot the
+  estimate barely moved (17.21 and 17.81 against R-6's 17.18 and 17.73, on the chosen circuit). At
+  slow_cold, with the 180 ns warm-up, it read 16.28 (15.85 at ss, 1.08 V, 85 C): the ratio of the
+  branches at code 16 was still moving 0.2% in 10 ns there, settling with about 38 ns. The bench preset
+  17, and the logic kept it, rightly: the pilot's gain at 850 MHz read in the 20 ns before each hold
+  opened was -24.61 dB at 17, -23.33 dB at 18 and -22.45 dB at 16 (-26.60, -23.93 and -25.38 dB at the
+  hot crossing). calibration_direction read 0 against the wrong estimate, and hold_kick 0.12 / 0.21 (hold A moved
+  1.25 / 0.43 mV against decisions of -10.1 and -15.4 / -6.0 and -2.0 mV). slow_cold now warms up for 260 ns, reloading the reset code once so
+  that the search's wait does not run out.
 - **LO drive too weak.** One sg13g2_buf_16 per phase could not slew 1 pF at 900 MHz, and the gate
   never reached vdd. Each phase is now driven by four sg13g2_inv_16 in parallel. They are one kit
   instance with m=4: a small deck into 1 pF at typical gave the same falling and rising edge times
@@ -432,8 +495,8 @@ corner named.
   those sources sits on its own bulk, so the junction carries no voltage and the figures do not move.
   Run R-4 ran on a machine about 2.4 times slower (the power bench on the netlist of fb31c8f took 446 CPU s
   there against 185 s), and the whole bench took 57.8 / 68.1 / 69.8 CPU minutes (open).
-- **Supply window.** Every tone of the supply bench and every LO product lies on a 25 MHz grid, so the
-  window is now 40 ns after a 90 ns settle instead of 160 ns. One typical run agreed with the 160 ns
+- **Supply window.** Every tone of the supply bench and every LO product lies on the 50 MHz grid, so the
+  window was cut to 40 ns after a 90 ns settle instead of 160 ns, and later to 20 ns (below). One typical run agreed with the 160 ns
   window within 0.02 dB in gain and 0.6 dB in the worst product (950 MHz). The 850 MHz product read
   -86.6 dBc in the short window against -60.5 dBc in the long one, which we have not explained yet.
 - **reltol.** reltol 1e-3 is used in every bench. One typical supply run (sample 1) at 1e-4 and at 1e-3
