@@ -203,7 +203,7 @@ Review of the second round
 The second-round circuit was read at review with its waveforms: the output spectrum before done, the
 holds through sampling and strobes, and the short benches at five crossings. Its findings R15 to R20
 are kept here. R15, R16, R19 and R20 are why the calibration could not decide by itself. R17 and R18
-(gain at slow_cold, CI cost) are taken up next. Run R-6 is the clean-clone signoff run of the README; R-5 was the one before.
+(gain at slow_cold, CI cost) were taken up in the next round. Run R-6 is the clean-clone signoff run of the README; R-5 was the one before.
 
 .. list-table::
    :header-rows: 1
@@ -242,12 +242,12 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
    * - R17
      - The gain misses 12 dB at slow_cold (10.98 dB) and at ss, 1.08 V, 85 C (9.99 dB).
      - serious
-     - Not yet addressed.
-     - whole bench
-     - whole.gain_db in R-6: 14.39 / 11.00 / 12.83 dB (unmet at slow_cold, pending). The crossing at ss, 1.08 V, 85 C has not been run on this netlist.
+     - Every header and its diode four times as wide, at a sixteenth of the vbp current density, so that the headers drop 40 mV (gm1) and 47 mV (gm2r, gm2n) at slow_cold instead of 54 and 61 mV; a 1 kohm gate resistor, since 5 kohm against the wider gates did not settle at start-up; an eighth amplifier tail unit a pair. No low-pass in the signal path. Each direction tried is a run in the design notes.
+     - whole.gain_db at the three corners; the whole bench once at ss, 1.08 V, 85 C (--corner slow_cold --at temp=85); the supply row; gm_gain, dda_bias, startup
+     - whole.gain_db in R-9: 15.00 / 12.20 / 13.33 dB at typical / slow_cold / fast_hot (met at every corner; under the 13 dB target at slow_cold). At ss, 1.08 V, 85 C the whole bench on commit 11019e4 (outside CI) reads 10.75 dB against 12 (unmet, pending as gain_crossing), with the code at 17 and rejection 37.35 dB. Supply products in R-9: 45.3 to 45.7 / 41.4 to 41.8 / 43.0 to 46.7 dB over 4 mismatch samples (met; at least 38 dB at every corner). Power 19.04 mW at typical against the 19.5 mW budget. The bounds in the design notes put the rest in the header reference, which falls to 0.74 / 0.84 of typical at slow_cold / the hot crossing: held at typical's current it gives 12.76 dB at slow_cold, and the hot crossing needs about 1.5 times it (chain without the pilot). That is a second reference, not yet reviewed or built.
    * - R18
      - CI grows past two cores as the model, flow and extraction come in.
      - serious
-     - Budgets counted in power-bench units. The whole bench's window without the pilot is gone (the desense bench gives that gain).
-     - timed clean-clone run
-     - R-6 took 152 CPU minutes and 38.2 minutes on 8 cores, sharing the machine with niced review runs. Its power bench took 227.6 s, so R-6 is 40.1 units by the in-run power bench (about 50 by the 183 s of the idle machine in R-5's timing); the whole bench took 7.7 / 9.8 / 7.7 units at typical / slow_cold / fast_hot (R-5: 148 CPU minutes, 41.0 units, whole bench 7.7 / 10.5 / 7.9). A 2-core run has not been timed.
+     - Budgets counted in power-bench units. The whole bench's window without the pilot is gone (the desense bench gives that gain); its first estimate window closes the warm-up at the reset code (slow_cold keeps a 260 ns warm-up, since 180 ns misplaced the estimate by a code); the preset loads on the first edge 2 ns after the estimate stops; the bench's build of the search waits 8 cycles after the preset, as long as the product's wait after any trim change. The supply bench reads one 20 ns window (110 ns runs) and iip3 one 40 ns window (130 ns runs). make cpu-rate prints every bench that a row names in units.
+     - timed clean-clone run; make cpu-rate
+     - R-9 (clean clone of 9a67a15, alone on the machine): 104.1 CPU minutes and 28.8 minutes on 8 cores; its power bench took 182.5 s, so R-9 is 34.2 units against 40 (met). The whole bench took 6.4 / 9.2 / 6.4 units at typical / slow_cold / fast_hot against 7 where the up trial wins and 9 at slow_cold, where the down trial runs (slow_cold 2% over, pending as ci_time); by the run folders' file times the twelve supply runs took about 8.8 units and iip3 1.7. make cpu-rate was written and its bench list checked, but not run on this netlist. A 2-core run has not been timed.

@@ -434,6 +434,24 @@ corner named.
 
 ## Benches
 
+- **CI over its unit budget (R18).** R-8 took 41.7 power-bench units: the whole bench 7.7 / 9.5 / 7.8
+  units at typical / slow_cold / fast_hot, the twelve supply runs 11.5, iip3 3.5 and the power bench 1
+  (each run's time read from its folder's file times in R-8). Only simulated time was cut, one step at a
+  time, with the figures read again:
+  - the whole bench's first estimate window now closes the warm-up at the reset code, instead of a
+    separate code 12 with its own 80 ns settle (100 ns less at typical and fast_hot; slow_cold needs
+    a longer warm-up, next item);
+  - the preset loads on the first clock edge 2 ns after the estimate stops, instead of a cycle later;
+  - the bench's build of the search waits 8 cycles after the preset instead of 12, as long as the
+    product's wait after any trim change, since the chain is warm and the preset lies at most four codes
+    from the last estimate code;
+  - the supply bench reads one 20 ns window (110 ns runs) and iip3 one 40 ns window (130 ns runs);
+    on R-8's waveforms these read within 0.25 dB (supply products), 0.02 dB (gain) and 0.3 dB (iip3) of
+    the longer windows.
+  On commit 11019e4 (outside CI) the whole bench then simulated 885 / 1324 / 853 ns against 1063 / 1413 /
+  1030 ns in R-8, with every row that R-8 met still met. Run R-9 (clean clone of 9a67a15) then took 34.2 units
+  in all, the whole bench 6.4 / 9.2 / 6.4: slow_cold, which runs the down trial and keeps its 260 ns
+  warm-up, is still 2% over its 9 units (open).
 - **Estimate window at the end of a short warm-up.** To save the whole bench a code's settle, the first
   estimate window was moved to the end of the warm-up at the reset code 16. At typical and fast_hot the
   estimate barely moved (17.21 and 17.81 against R-6's 17.18 and 17.73, on the chosen circuit). At
