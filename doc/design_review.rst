@@ -250,4 +250,4 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
      - serious
      - Budgets counted in power-bench units. The whole bench's window without the pilot is gone (the desense bench gives that gain); its first estimate window closes the warm-up at the reset code (slow_cold keeps a 260 ns warm-up, since 180 ns misplaced the estimate by a code); the preset loads on the first edge 2 ns after the estimate stops; the bench's build of the search waits 8 cycles after the preset, as long as the product's wait after any trim change. The supply bench reads one 20 ns window (110 ns runs) and iip3 one 40 ns window (130 ns runs). make cpu-rate prints every bench that a row names in units.
      - timed clean-clone run; make cpu-rate
-     - R-9 (clean clone of 9a67a15, alone on the machine): 104.1 CPU minutes and 28.8 minutes on 8 cores; its power bench took 182.5 s, so R-9 is 34.2 units against 40 (met). The whole bench took 6.4 / 9.2 / 6.4 units at typical / slow_cold / fast_hot against 7 where the up trial wins and 9 at slow_cold, where the down trial runs (slow_cold 2% over, pending as ci_time); by the run folders' file times the twelve supply runs took about 8.8 units and iip3 1.7. make cpu-rate was written and its bench list checked, but not run on this netlist. A 2-core run has not been timed.
+     - R-9 (clean clone of 9a67a15, alone on the machine): 104.1 CPU minutes and 28.8 minutes on 8 cores; its power bench took 182.5 s, so R-9 is 34.2 units against 40 (met). The whole bench took 6.4 / 9.2 / 6.4 units at typical / slow_cold / fast_hot against 7 where the up trial wins and 9 at slow_cold, where the down trial runs (slow_cold 2% over, pending as ci_time); by the run folders' file times the twelve supply runs took about 8.8 units and iip3 1.7. make cpu-rate on commit 70f852d (typical, outside CI, alone on the machine): the power bench 186.4 CPU s; whole 6.83 units (its whole CPU time, with Python and the logic's bridges, against 6.4 from ngspice's session in R-9), supply 3.76 (4 samples), iip3 1.94, startup 0.09, tank 0.08, the rest 0.01 each; 13.8 units for every named bench at typical. A 2-core run has not been timed.

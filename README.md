@@ -77,8 +77,9 @@ Run R-9 took 28.8 minutes of wall time on 8 cores and 104.1 CPU minutes (6247 s)
 6.4 / 9.2 / 6.4 units at typical / slow_cold / fast_hot (its ngspice CPU time), against 7 where the up
 trial wins and 9 at slow_cold, which runs the down trial: slow_cold is 2% over (pending, ci_time). By
 each run folder's file times the twelve supply runs took about 8.8 units and iip3 1.7. A run on 2
-cores has not been timed. `make cpu-rate` prints these units bench by bench; it has not been run on
-this netlist.
+cores has not been timed. `make cpu-rate` prints these units bench by bench at typical: on commit 70f852d, alone on the machine
+(power bench 186.4 CPU s), the whole bench took 6.83 units by its whole CPU time (Python and the logic's
+bridges included), the four supply samples 3.76 and iip3 1.94.
 
 The calibration path draws 0.91 / 0.51 / 1.47 mW while cal_en is high (envelope and comparator,
 detector bench on commit 37db332, outside CI) and about 1 / 1 / 2 uW with cal_en low; the power row is
