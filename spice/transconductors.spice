@@ -12,7 +12,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u p
 
 * HEADER
 * The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
-Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against some 40 pF of gates; 5 kohm did not settle in 1 us at slow_cold
+Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against some 40 pF of gates (estimate); with 5 kohm the start-up bench did not settle in 1.2 us at slow_cold
 Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF beside the header's own gate capacitance to vdd
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=9200u l=0.5u ng=1840 as=1754p ad=1748p ps=9948u pd=9899.2u  ; 5.75 mA, 575 uA for each pair of units; four times the first width lifts gm1 0.44 dB at slow_cold
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
@@ -66,7 +66,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u p
 * The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
 Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=3200u l=0.5u ng=640 as=614p ad=608p ps=3485.6u pd=3443.2u  ; 2 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=3200u l=0.5u ng=640 as=614p ad=608p ps=3485.6u pd=3443.2u  ; 2 mA, 500 uA for each pair of units; four times the first width lifts gm2r 0.5 dB at slow_cold
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
@@ -106,7 +106,7 @@ Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u p
 * The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
 Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=4800u l=0.5u ng=960 as=918p ad=912p ps=5207.2u pd=5164.8u  ; 3 mA, 500 uA for each pair of units
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=4800u l=0.5u ng=960 as=918p ad=912p ps=5207.2u pd=5164.8u  ; 3 mA, 500 uA for each pair of units; four times the first width, as in gm2r
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 

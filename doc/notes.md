@@ -431,6 +431,11 @@ corner named.
   from -43.9 to -52.8 dBc with the LO drivers on a clean supply and to -46.7 dBc with the amplifier on
   one, while at slow_cold a clean supply for the LO drivers (-41.2 dBc) or for the three groups
   (-40.7 dBc) made it larger than -42.7 dBc, so the contributions there partly cancel.
+- **Spectra in the gain window (R-9).** In the whole bench's gain window, with pilot and tone on, the
+  amplifier's reference input carries the 850 and 900 MHz lines and the 2750 MHz tank image at -17 to
+  -22 dBc, the notch input the staircase images of the pilot, and the output the 2550 MHz image at
+  -9.8 / -12.2 / -13.6 dBc of the 900 MHz line at fast_hot / typical / slow_cold, with no LO beat among
+  the five largest lines at any node.
 
 ## Benches
 
