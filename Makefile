@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
-.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 review-phase desense clean
+.PHONY: all deps cosim test whole cpu-rate mim-area mismatch review review-blocks review-r5 review-r7 review-phase desense clean
 
 all: cosim
 
@@ -24,6 +24,15 @@ whole: deps cosim
 CORNERS ?= typical
 cpu-rate: deps cosim
 	$(PYTHON) benches/cpu_rate.py $(CONFIG) build/cpu_rate $(CORNERS)
+
+# MIM area of the notch core and of the whole IP, against the kit's recommended total per chip
+mim-area:
+	$(PYTHON) -m mounch.mim_area notch_core,mounch spice/*.spice
+
+# Calibration under mismatch, outside CI: the whole bench with four fixed-seed draws at slow_cold and
+# fast_hot, and the nominal runs at both corners
+mismatch: deps cosim
+	signoff sim review/mismatch.toml whole --corner slow_cold,fast_hot -j 5 --out build/mismatch
 
 # Review runs outside CI, at the three corners: the block benches that no row names, the detector
 # minimum against the residue minimum (review finding R5), the first hold after a cold start against
