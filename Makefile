@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
-.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 review-phase desense clean
+.PHONY: all deps cosim test whole cpu-rate review review-blocks review-r5 review-r7 review-phase desense \
+	crossings crossings-branch crossings-whole clean
 
 all: cosim
 
@@ -47,6 +48,65 @@ review-phase: deps cosim
 
 desense: deps
 	signoff sim $(CONFIG) desense --corner typical,slow_cold,fast_hot -j 3 --out build/desense
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings that the ranges allow, outside CI. The supply and
+# temperature crossings run on the locked corners with --at, and review/crossings.toml adds the skew and
+# passive corners. Two crossings run at once, one ngspice each, and each writes its own folder. The
+# table fails on a run that is missing or failed, or on a row missed.
+CROSSINGS_CONFIG := review/crossings.toml
+CROSSINGS_DIR := build/crossings
+CROSSINGS := ss_low_hot ff_low_hot ff_high_cold sf_low_cold fs_low_cold slow_cold_bcs fast_hot_wcs
+CROSSING_ss_low_hot := --corner slow_cold --at temp=85
+CROSSING_ff_low_hot := --corner fast_hot --at vdd=1.08
+CROSSING_ff_high_cold := --corner fast_hot --at temp=-40
+CROSSING_sf_low_cold := --corner sf_low_cold
+CROSSING_fs_low_cold := --corner fs_low_cold
+CROSSING_slow_cold_bcs := --corner slow_cold_bcs
+CROSSING_fast_hot_wcs := --corner fast_hot_wcs
+CROSSING_BENCHES := tank tank_b gm_threshold gm_gain gm_loop startup dda_bias dda_loop detector comparator_offset
+WHOLE_CROSSINGS := ss_low_hot ff_high_cold
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+listed = $(subst $(space),$(comma),$(strip $(1)))
+
+# crossing, group, benches
+define crossing_run
+rm -rf $(CROSSINGS_DIR)/$(1)/$(2) && mkdir -p $(CROSSINGS_DIR)/$(1)/$(2)
+git describe --always --dirty > $(CROSSINGS_DIR)/$(1)/$(2)/commit
+signoff sim $(CROSSINGS_CONFIG) $(3) $(CROSSING_$(1)) --samples 0 -j 1 --out $(CROSSINGS_DIR)/$(1)/$(2)/run \
+	> $(CROSSINGS_DIR)/$(1)/$(2)/sim.log 2>&1; echo $$? > $(CROSSINGS_DIR)/$(1)/$(2)/status
+endef
+
+# crossings, group, benches
+define crossing_table
+$(PYTHON) benches/crossings_table.py $(CROSSINGS_DIR) $(2) $(CROSSINGS_DIR)/$(2).md \
+	--crossings $(call listed,$(1)) --benches $(call listed,$(3))
+endef
+
+crossings: deps cosim
+	$(MAKE) --no-print-directory -j 2 $(addprefix crossing-blocks-,$(CROSSINGS))
+	$(call crossing_table,$(CROSSINGS),blocks,$(CROSSING_BENCHES))
+
+# The notch core's branch bench takes about 10 CPU minutes a crossing, so it has its own target.
+crossings-branch: deps cosim
+	$(MAKE) --no-print-directory -j 2 $(addprefix crossing-branch-,$(CROSSINGS))
+	$(call crossing_table,$(CROSSINGS),branch,branch)
+
+crossings-whole: deps cosim
+	$(MAKE) --no-print-directory -j 2 $(addprefix crossing-whole-,$(WHOLE_CROSSINGS))
+	$(call crossing_table,$(WHOLE_CROSSINGS),whole,whole)
+
+crossing-blocks-%:
+	$(call crossing_run,$*,blocks,$(CROSSING_BENCHES))
+
+crossing-branch-%:
+	$(call crossing_run,$*,branch,branch)
+
+crossing-whole-%:
+	$(call crossing_run,$*,whole,whole)
 
 clean:
 	rm -rf build

@@ -119,10 +119,39 @@ Python 3 with numpy, scipy and pytest (installed by the make targets below).
 | `signoff run signoff/mounch.toml` | Every row at every corner, as CI runs it |
 | `make cpu-rate` | CPU time of every bench that a row names, in units of the power bench at typical (CORNERS=... for more corners) |
 | `make review` | The review runs outside CI at the three corners: block benches, the R5 and R7 benches, the pilot-phase decisions (`make review-phase`) and the desense level |
+| `make crossings` | Each block's shortest bench once at the seven crossings of process, supply, temperature and passives, outside CI, tabled in `build/crossings/blocks.md` |
+| `make crossings-branch`, `make crossings-whole` | The notch core's branch bench at the same crossings, and the whole bench at ss, 1.08 V, 85 C and at ff, 1.32 V, -40 C |
 
 CI (`.ci/run`) installs the Python packages, runs `make all`, `make test` and `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`, the list of rows and parts not met or not
 built yet.
+
+### Crossings
+
+The crossings run outside CI. Those of supply and temperature are runs of a locked corner with `--at`,
+so they keep its passives. The skew and passive corners are added by `review/crossings.toml`, which
+includes the sign-off configuration and lies outside `signoff/`, so CI never reads it. The sf and fs
+corners keep typical passives.
+
+| Crossing | Process | vdd | Temperature | rppd and MIM | Run as |
+|---|---|---|---|---|---|
+| ss_low_hot | ss | 1.08 V | 85 C | wcs | slow_cold, `--at temp=85` |
+| ff_low_hot | ff | 1.08 V | 85 C | bcs | fast_hot, `--at vdd=1.08` |
+| ff_high_cold | ff | 1.32 V | -40 C | bcs | fast_hot, `--at temp=-40` |
+| sf_low_cold | sf | 1.08 V | -40 C | typical | sf_low_cold |
+| fs_low_cold | fs | 1.08 V | -40 C | typical | fs_low_cold |
+| slow_cold_bcs | ss | 1.08 V | -40 C | bcs | slow_cold_bcs |
+| fast_hot_wcs | ff | 1.32 V | 85 C | wcs | fast_hot_wcs |
+
+`make crossings` runs tank, tank_b, gm_threshold, gm_gain, gm_loop, startup, dda_bias, dda_loop, detector
+and comparator_offset at each of them, and `benches/crossings_table.py` tables their figures. The whole
+bench runs only at ss_low_hot and ff_high_cold (`make crossings-whole`).
+
+### Planted faults
+
+`tests/faults/` holds the patches that the faults check of `signoff run` applies to a copy of the
+project. `gm1_decap_on_gate.patch` places gm1's supply decoupling on its header gate, and the startup
+row must fail.
 
 ## Tree
 
