@@ -6,8 +6,25 @@ from pathlib import Path
 SUMMARY = re.compile(r"^(?P<bench>\S+) (?P<point>[^:]+): (?P<text>.*)$")
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<text>.*)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?$")
 MORE = re.compile(r"^(?P<last>.*) and (?P<count>\d+) more$")
+PRINTED = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>{NUMBER})(?:\s|$)")
 BROKEN = ("runs failed", "no line 'name = number' was printed", "; see ")
+
+
+def printed(folder, bench):
+    values = {}
+    for log in sorted((folder / "run" / "spec" / bench).glob("*/run.log")) + sorted((folder / "run" / "spec" / bench).glob("*/post.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if match := PRINTED.match(line):
+                values.setdefault(match["name"], []).append(float(match["value"]))
+    return values
+
+
+def figure(values):
+    low, high = min(values), max(values)
+    return (low, high) if high != low else (low,)
 
 
 def read_run(folder, benches):
@@ -39,18 +56,26 @@ def read_run(folder, benches):
             continue
         figures = {}
         words = text.split(", ")
-        if more := MORE.match(words[-1]):
+        more = MORE.match(words[-1])
+        if more:
             words[-1] = more["last"]
-            run["problems"].append(f"{bench} printed {more['count']} figures more than signoff sim lists")
         for word in words:
-            figure = FIGURE.match(word)
-            if not figure:
+            pair = FIGURE.match(word)
+            value = VALUE.match(pair["value"]) if pair else None
+            if not pair:
                 run["problems"].append(f"{bench}: unread figure {word!r}")
-                continue
-            try:
-                figures[figure["name"]] = float(figure["value"])
-            except ValueError:
-                run["problems"].append(f"{bench}: {figure['name']} is {figure['value']}")
+            elif not value:
+                run["problems"].append(f"{bench}: {pair['name']} is {pair['value']}")
+            else:
+                figures[pair["name"]] = tuple(float(number) for number in value.groups() if number is not None)
+
+        # signoff sim lists 30 figures; the rest are read from the bench's own logs, and must number as it says
+        if more:
+            rest = {name: figure(values) for name, values in printed(folder, bench).items() if name not in figures}
+            if len(rest) == int(more["count"]):
+                figures |= rest
+            else:
+                run["problems"].append(f"{bench}: signoff sim left {more['count']} figures unlisted, and its logs hold {len(rest)} more")
         run["figures"][bench] = figures
 
     # COMPLETENESS
@@ -75,7 +100,7 @@ def read_run(folder, benches):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return "..".join(f"{part:.4g}" for part in value)
 
 
 def table(crossings, runs, benches):
@@ -94,7 +119,7 @@ def table(crossings, runs, benches):
             cells = []
             for name in crossings:
                 state, text = runs[name]["rows"].get(row, ("not run", ""))
-                value = text.split(" (", 1)[0] if text else ""
+                value = text.split(" (", 1)[0] if text else ""  # figure and unit
                 cells.append(f"{value}, {state}".strip(", "))
             lines.append(f"| {row} | " + " | ".join(cells) + " |")
         lines.append("")

@@ -93,3 +93,34 @@ def test_exit_without_reason_fails(tmp_path):
     code, text = run(tmp_path)
     assert code == 1
     assert "exited with 1" in text
+
+
+def test_unlisted_figures_come_from_the_logs(tmp_path):
+    log = GOOD.replace("phase_margin_deg=70.1\n", "phase_margin_deg=70.1 and 2 more\n")
+    write_run(tmp_path, "hot", log)
+    point = tmp_path / "hot" / "blocks" / "run" / "spec" / "gm_loop" / "slow_cold_temp_85"
+    point.mkdir(parents=True)
+    (point / "run.log").write_text("gm1_pm_deg = 70.1\nphase_margin_deg = 70.1\nloop_lf_db = 27.1\n")
+    (point / "post.log").write_text("crossing_mhz = 26.6\ncrossing_mhz = 30.2\n")
+    code, text = run(tmp_path)
+    assert code == 0
+    assert "| loop_lf_db | 27.1 |" in text
+    assert "| crossing_mhz | 26.6..30.2 |" in text
+
+
+def test_unlisted_figures_that_do_not_add_up_fail(tmp_path):
+    log = GOOD.replace("phase_margin_deg=70.1\n", "phase_margin_deg=70.1 and 3 more\n")
+    write_run(tmp_path, "hot", log)
+    point = tmp_path / "hot" / "blocks" / "run" / "spec" / "gm_loop" / "slow_cold_temp_85"
+    point.mkdir(parents=True)
+    (point / "run.log").write_text("loop_lf_db = 27.1\n")
+    code, text = run(tmp_path)
+    assert code == 1
+    assert "left 3 figures unlisted, and its logs hold 1 more" in text
+
+
+def test_ranges_are_kept(tmp_path):
+    write_run(tmp_path, "hot", GOOD.replace("frontend_mw=18.2", "frontend_mw=18.2..19.5"))
+    code, text = run(tmp_path)
+    assert code == 0
+    assert "| frontend_mw | 18.2..19.5 |" in text

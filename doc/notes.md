@@ -534,3 +534,25 @@ corner named.
   (final 17, estimate 17.14 against 17.13) and gain within 0.01 dB (12.46 dB). Its rejection read 39.87 dB against 40.79 dB, which
   fails our 0.1 dB rule for relaxing the step, so the bench stays at 10 ps. The step is not what makes
   the bench slow.
+
+## Planted faults and crossings
+
+- **Faults that the start-up row does not see.** gm1's header gate capacitor returned to vss or to
+  vdd_h left start-up at 618 ns at typical (startup, outside CI), because the gm2r header stays the
+  slowest node and a gate held low at the ramp only turns the header on sooner. The planted fault
+  places gm1's 1 nF supply decoupling on the header gate instead, which reads 1100 ns (not settled) at
+  every corner.
+- **A tail capacitor on the sense node helps the loop.** The amplifier's 2.4 pF tail-bias capacitor
+  moved to the common-mode sense node raised the CMFB phase margin to 85.6 / 68.7 / 108.2 degrees at
+  typical / slow_cold / fast_hot (dda_loop, outside CI), because the sense node then holds the dominant
+  pole. With 8.8 to 21 dB of loop gain this loop is a poor target for a planted fault.
+- **gm1's loop is rebuilt in its bench.** gm_loop copies the gm1 header into the deck and takes only
+  gm_unit and bias from spice/, so a slip in gm1's part of the transconductor groups never reaches the
+  transconductor_stability row.
+- **Faults check alone.** `signoff run --only faults` takes the clean figures from a spec check of the
+  same run, so on its own it first runs every row on a clean copy (the whole bench and the supply
+  samples at -j 8). The fault was checked instead by applying its patch to a copy under build/ and
+  running the startup bench there with `signoff sim`.
+- **Figures past thirty.** `signoff sim` lists at most 30 figures of a bench, and the detector bench
+  prints 57, so the crossing table reads the rest from the bench's own logs and fails when their number
+  differs from the count that signoff sim gives.
