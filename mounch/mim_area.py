@@ -85,12 +85,9 @@ def parse(texts):
 
 
 def assignments(words):
-    """Default parameters of a .subckt line, written after 'params:'."""
-    lowered = [word.lower() for word in words]
-    if "params:" not in lowered:
-        return {}
-    pairs = [word.split("=", 1) for word in words[lowered.index("params:") + 1:]]
-    if any(len(pair) != 2 for pair in pairs):
+    """Default parameters of a .subckt line, with or without the 'params:' keyword."""
+    pairs = [word.split("=", 1) for word in words if "=" in word]
+    if any(not name or not value for name, value in pairs):
         raise NetlistError(f"cannot read the parameters {' '.join(words)}")
     return {name.lower(): number(value, {}) for name, value in pairs}
 

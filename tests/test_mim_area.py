@@ -17,6 +17,7 @@ def test_known_area_with_parameters_and_continuation():
     # pair at 10 um: 100 + 100; pair at 30 um: 900 + 100; the top's own 6
     assert mim_area.mim_area(cells, "pair") == pytest.approx(200.0)
     assert mim_area.mim_area(cells, "top") == pytest.approx(1206.0)
+    assert mim_area.mim_area(cells, "keyed") == pytest.approx(32.0)
 
 
 def test_values_and_suffixes():
