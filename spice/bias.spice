@@ -21,10 +21,12 @@ Xmn vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 Xcbn vbn vss cap_cmim w=20u l=20u
 
 * LO GATE BIAS
-* Five equal units so that the ratio holds over process.
-Xrd1 vdd d1 vss rppd w=1u l=6u b=0
-Xrd2 d1 d2 vss rppd w=1u l=6u b=0
-Xrd3 d2 d3 vss rppd w=1u l=6u b=0
-Xrd4 d3 vlo vss rppd w=1u l=6u b=0
-Xrd5 vlo vss vss rppd w=1u l=6u b=0
+* Five equal units so that the ratio holds over process. When the LOs start, the twelve tank gate
+* couplings pump about 6 pC into vlo, which then settles through the divider's own resistance:
+* 46 ns at slow_cold with 1 um units, which kept the branches' ratio moving through the warm-up.
+Xrd1 vdd d1 vss rppd w=2u l=6u b=0   ; half the resistance of 1 um units, vlo settles in about 25 ns
+Xrd2 d1 d2 vss rppd w=2u l=6u b=0
+Xrd3 d2 d3 vss rppd w=2u l=6u b=0
+Xrd4 d3 vlo vss rppd w=2u l=6u b=0
+Xrd5 vlo vss vss rppd w=2u l=6u b=0
 .ends bias

@@ -329,6 +329,21 @@ corner named.
   7.4% and 2.9%. The detector's own time constants, read from its netlist, are all under about 10 ns, so the slow part is the chain
   after the pilot starts (the 1 nF group supplies behind triode headers are the suspects). The
   product's W0 of 72 cycles is about 15 such time constants, but no run has used it.
+- **Slow settling at slow_cold, found (R21).** A run of the whole chain with the detector and the trim
+  stepped by plain sources (code 17, 18 at 400 ns, 16 at 700 ns, both holds tracking, pilot at -21 dBm,
+  nominal, outside CI) moved every bias node by under 0.01 mV after a code step: header gates, group
+  supplies, the amplifier's tbias and cm, vbp, vbn, vbn_l and qb. The header gates do settle slowly
+  (180 to 210 ns for a 2% load step on a group's supply), but a code step barely excites them. What is
+  slow is the residue itself and the detector's output. The LO gate bias vlo took 108 mV from the
+  twelve tank gate couplings when the LOs started and settled with 46 ns, so the branches' ratio still
+  moved through the warm-up. After a code step the notch branch's input (nin against rin) settles with
+  about 35 ns in magnitude and 45 to 55 ns in phase, which is the notch tank's own path capacitance
+  against its loads. The rectifier node and the tracking holds add 30.5 ns with both holds tracking and
+  22 ns with one (detector bench of our own at slow_cold: 9 kohm against 0.6 pF and the 1 pF holds
+  behind 5 kohm, not 5 ns as read from the netlist before). In the chain run hold B was still 2.1 mV
+  below its level 142 ns (W) after the step from 18 to 16, about half of it from the residue and half
+  from the detector's lag. The vlo divider now has 2 um units (27 ns, +0.18 mW at typical). The notch
+  tank's time constant is not cut yet (open).
 - **Initial condition on cal_en broke the operating point.** The whole bench held cal_en high at the
   operating point by an initial condition against the kit buffer that drives it. With the new
   detector every operating-point method failed at slow_cold, the transient start left the logic and
