@@ -44,6 +44,12 @@ XRl out_p out_n 0 rppd w=1u l=19.2u b=0
 Xdut vdd 0 vlo lo0 lo1 lo2 lo3 trim0 trim1 trim2 trim3 trim4
 + nin_p nin_n nout_p nout_n rin_p rin_n rout_p rout_n notch_core
 
+* ESTIMATED WIRE LOADS, AS IN THE TOP LEVEL
+Cw_notch_p nout_p 0 20f
+Cw_notch_n nout_n 0 20f
+Cw_ref_p rout_p 0 20f
+Cw_ref_n rout_n 0 20f
+
 * TRIM LEG PROBE
 * A loose copy of the trim load at 0 V DC gives the admittance of the base leg alone (leg 0) and
 * with one bit set (legs 1 to 5). It is linear and time-invariant, so an AC run is valid here.

@@ -18,6 +18,8 @@ CODES = range(32)
 FIT_CODES = (0, 16, 31)
 CHECK_CODE = 1
 PRINTED_CODES = (0, 16, 31)
+# Calibration reaches codes 8 to 24, and the phase must hold there and at the best code
+PHASE_CODES = (8, 16, 24)
 
 # The notch tank settles with a time constant near 30 ns at slow_cold, so only the last 80 ns
 # are read. 850 and 900 MHz are whole bins of that window.
@@ -147,6 +149,9 @@ def figures(folder):
     result["null_db_best"] = -20 * math.log10(abs(1 - model[best]))
     result["phase_drift_deg"] = max(phases) - min(phases)
     result["phase_drift_deg_c8_c24"] = max(phases[8:25]) - min(phases[8:25])
+    for code in PHASE_CODES:
+        result[f"phase_deg_fit_c{code}"] = phases[code]
+    result["phase_worst_deg"] = max(abs(phases[code]) for code in (*PHASE_CODES, best))
 
     # RE-CENTRING
     lsb = bits[0].real

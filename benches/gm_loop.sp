@@ -52,7 +52,7 @@ Xf110 gout1 fb1 0 gm_unit_feedback
 Vprobe1 fb1 gin1 dc 0 ac 1
 Iz1 0 gin1 dc 0 ac 0
 
-* GM2R HALF, 250 OHM SOURCE AND LOAD
+* GM2R HALF, 250 OHM SOURCE, 875 OHM LOAD
 Xcp2 nd2 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xnd2 nd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc2 pd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -61,28 +61,22 @@ Xrg2 pd2 gate2 0 rppd w=1u l=19u b=0
 Xcg2 gate2 vdd cap_cmim w=40u l=40u
 Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=135u l=0.5u ng=27 as=26.4p ad=26.4p ps=150.6u pd=150.6u
 Cvh2 vh2 0 1u
 Xrs2 in2 0 0 rppd w=4u l=3.6u b=0
 Xri2 in2 0 0 rppd w=0.5u l=19u b=0
-Xci2 in2 gin2 cap_cmim w=75u l=75u
-Xco2 gout2 out2 cap_cmim w=58u l=58u
-Xro2 out2 0 0 rppd w=0.5u l=19u b=0
-Xrl2 out2 0 0 rppd w=4u l=3.6u b=0
-Xu21 vh2 0 gin2 gout2 gm_unit_core
-Xu22 vh2 0 gin2 gout2 gm_unit_core
-Xu23 vh2 0 gin2 gout2 gm_unit_core
-Xu24 vh2 0 gin2 gout2 gm_unit_core
-Xu25 vh2 0 gin2 gout2 gm_unit_core
+Xci2 in2 gin2 cap_cmim w=43u l=43u
+Xco2 gout2 out2 cap_cmim w=31u l=31u
+Xro2 out2 0 0 rppd w=0.5u l=68u b=0
+Xrl2 out2 0 0 rppd w=1u l=3.1u b=0
+Xu21 vh2 0 gin2 gout2 gm_unit_core fingers=8
+Xu22 vh2 0 gin2 gout2 gm_unit_core fingers=8
 Xf21 gout2 fb2 0 gm_unit_feedback
 Xf22 gout2 fb2 0 gm_unit_feedback
-Xf23 gout2 fb2 0 gm_unit_feedback
-Xf24 gout2 fb2 0 gm_unit_feedback
-Xf25 gout2 fb2 0 gm_unit_feedback
 Vprobe2 fb2 gin2 dc 0 ac 1
 Iz2 0 gin2 dc 0 ac 0
 
-* GM2N HALF, 250 OHM SOURCE AND LOAD
+* GM2N HALF, 250 OHM SOURCE, 875 OHM LOAD
 Xcp3 nd3 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xnd3 nd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc3 pd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -92,30 +86,18 @@ Xcg3 gate3 vdd cap_cmim w=40u l=40u
 Xh31 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 Xh32 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 Xh33 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh34 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+Xh34 vh3 gate3 vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13 as=13.1p ad=13.1p ps=75.24u pd=75.24u
 Cvh3 vh3 0 1u
 Xrs3 in3 0 0 rppd w=4u l=3.6u b=0
 Xri3 in3 0 0 rppd w=0.5u l=19u b=0
-Xci3 in3 gin3 cap_cmim w=150u l=150u
-Xco3 gout3 out3 cap_cmim w=73u l=73u
-Xro3 out3 0 0 rppd w=0.5u l=19u b=0
-Xrl3 out3 0 0 rppd w=4u l=3.6u b=0
-Xu31 vh3 0 gin3 gout3 gm_unit_core
-Xu32 vh3 0 gin3 gout3 gm_unit_core
-Xu33 vh3 0 gin3 gout3 gm_unit_core
-Xu34 vh3 0 gin3 gout3 gm_unit_core
-Xu35 vh3 0 gin3 gout3 gm_unit_core
-Xu36 vh3 0 gin3 gout3 gm_unit_core
-Xu37 vh3 0 gin3 gout3 gm_unit_core
-Xu38 vh3 0 gin3 gout3 gm_unit_core
+Xci3 in3 gin3 cap_cmim w=67u l=67u
+Xco3 gout3 out3 cap_cmim w=39u l=39u
+Xro3 out3 0 0 rppd w=0.5u l=68u b=0
+Xrl3 out3 0 0 rppd w=1u l=3.1u b=0
+Xu31 vh3 0 gin3 gout3 gm_unit_core fingers=10
+Xu32 vh3 0 gin3 gout3 gm_unit_core fingers=10
 Xf31 gout3 fb3 0 gm_unit_feedback
 Xf32 gout3 fb3 0 gm_unit_feedback
-Xf33 gout3 fb3 0 gm_unit_feedback
-Xf34 gout3 fb3 0 gm_unit_feedback
-Xf35 gout3 fb3 0 gm_unit_feedback
-Xf36 gout3 fb3 0 gm_unit_feedback
-Xf37 gout3 fb3 0 gm_unit_feedback
-Xf38 gout3 fb3 0 gm_unit_feedback
 Vprobe3 fb3 gin3 dc 0 ac 1
 Iz3 0 gin3 dc 0 ac 0
 

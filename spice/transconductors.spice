@@ -60,35 +60,31 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; one fortieth of the header in gm2r, one sixtieth in gm2n
+Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; the header is 13.4 times this diode
 
 * HEADER
 * The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
 Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=3200u l=0.5u ng=640 as=614p ad=608p ps=3485.6u pd=3443.2u  ; 2 mA, 500 uA for each pair of units; four times the first width lifts gm2r 0.5 dB at slow_cold
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=1070u l=0.5u ng=214 as=209.3p ad=203.3p ps=1193.72u pd=1151.32u  ; 0.67 mA, the density of the 12-finger units kept for 32 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=75u l=75u  ; 8.4 pF, large beside the gates of four units
+Xci_p in_p gin_p cap_cmim w=43u l=43u  ; 2.8 pF, the first 2.1 pF for each 12 fingers
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
-Xup1 vdd_h vss gin_p gout_p gm_unit
-Xup2 vdd_h vss gin_p gout_p gm_unit
-Xup3 vdd_h vss gin_p gout_p gm_unit
-Xup4 vdd_h vss gin_p gout_p gm_unit
-Xco_p gout_p out_p cap_cmim w=58u l=58u
-Xro_p out_p vss vss rppd w=0.5u l=19u b=0
+Xup1 vdd_h vss gin_p gout_p gm_unit fingers=8  ; 16 fingers a side, a third of the first four units, since the amplifier's input loads rout
+Xup2 vdd_h vss gin_p gout_p gm_unit fingers=8
+Xco_p gout_p out_p cap_cmim w=31u l=31u  ; 1.44 pF, the first 5 pF at 3.5 times the load impedance
+Xro_p out_p vss vss rppd w=0.5u l=68u b=0  ; 35 kohm, light beside the 3.5 times higher load
 
 * N SIDE
-Xci_n in_n gin_n cap_cmim w=75u l=75u
+Xci_n in_n gin_n cap_cmim w=43u l=43u
 Xri_n in_n vss vss rppd w=0.5u l=19u b=0
-Xun1 vdd_h vss gin_n gout_n gm_unit
-Xun2 vdd_h vss gin_n gout_n gm_unit
-Xun3 vdd_h vss gin_n gout_n gm_unit
-Xun4 vdd_h vss gin_n gout_n gm_unit
-Xco_n gout_n out_n cap_cmim w=58u l=58u
-Xro_n out_n vss vss rppd w=0.5u l=19u b=0
+Xun1 vdd_h vss gin_n gout_n gm_unit fingers=8
+Xun2 vdd_h vss gin_n gout_n gm_unit fingers=8
+Xco_n gout_n out_n cap_cmim w=31u l=31u
+Xro_n out_n vss vss rppd w=0.5u l=68u b=0
 
 .ends gm2r
 
@@ -100,39 +96,31 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 Xcp nd vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half a vbp unit, 50 uA
 Xnd nd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xnc pd nd vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; one fortieth of the header in gm2r, one sixtieth in gm2n
+Xpd pd pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=21.2p ad=15.2p ps=128.48u pd=86.08u   ; the header is 16.6 times this diode
 
 * HEADER
 * The gate follows vdd through the diode, and the RC to vdd keeps a supply tone off vsg.
 Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against the header's gates
 Xcg gate vdd cap_cmim w=40u l=40u
-Xh vdd_h gate vdd vdd sg13_lv_pmos w=4800u l=0.5u ng=960 as=918p ad=912p ps=5207.2u pd=5164.8u  ; 3 mA, 500 uA for each pair of units; four times the first width, as in gm2r
+Xh vdd_h gate vdd vdd sg13_lv_pmos w=1330u l=0.5u ng=266 as=258.7p ad=252.7p ps=1473.48u pd=1431.08u  ; 0.83 mA, the density of the 12-finger units kept for 40 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
 
 * P SIDE
-Xci_p in_p gin_p cap_cmim w=130u l=130u  ; 25 pF, about 4 pF a unit, since 2 pF a unit left the gate divider lossy
+Xci_p in_p gin_p cap_cmim w=67u l=67u  ; 6.7 pF, about 4 pF for each 12 fingers, since 2 pF left the gate divider lossy
 Xri_p in_p vss vss rppd w=0.5u l=19u b=0
-Xup1 vdd_h vss gin_p gout_p gm_unit
-Xup2 vdd_h vss gin_p gout_p gm_unit
-Xup3 vdd_h vss gin_p gout_p gm_unit
-Xup4 vdd_h vss gin_p gout_p gm_unit
-Xup5 vdd_h vss gin_p gout_p gm_unit
-Xup6 vdd_h vss gin_p gout_p gm_unit
-Xco_p gout_p out_p cap_cmim w=73u l=73u
-Xro_p out_p vss vss rppd w=0.5u l=19u b=0
+Xup1 vdd_h vss gin_p gout_p gm_unit fingers=10  ; 20 fingers a side, the first six units scaled by 3.6 with the tank impedance
+Xup2 vdd_h vss gin_p gout_p gm_unit fingers=10
+Xco_p gout_p out_p cap_cmim w=39u l=39u  ; 2.3 pF, the first 8 pF at 3.5 times the tank impedance
+Xro_p out_p vss vss rppd w=0.5u l=68u b=0  ; 35 kohm, light beside the 3.5 times higher load
 
 * N SIDE
-Xci_n in_n gin_n cap_cmim w=130u l=130u
+Xci_n in_n gin_n cap_cmim w=67u l=67u
 Xri_n in_n vss vss rppd w=0.5u l=19u b=0
-Xun1 vdd_h vss gin_n gout_n gm_unit
-Xun2 vdd_h vss gin_n gout_n gm_unit
-Xun3 vdd_h vss gin_n gout_n gm_unit
-Xun4 vdd_h vss gin_n gout_n gm_unit
-Xun5 vdd_h vss gin_n gout_n gm_unit
-Xun6 vdd_h vss gin_n gout_n gm_unit
-Xco_n gout_n out_n cap_cmim w=73u l=73u
-Xro_n out_n vss vss rppd w=0.5u l=19u b=0
+Xun1 vdd_h vss gin_n gout_n gm_unit fingers=10
+Xun2 vdd_h vss gin_n gout_n gm_unit fingers=10
+Xco_n gout_n out_n cap_cmim w=39u l=39u
+Xro_n out_n vss vss rppd w=0.5u l=68u b=0
 
 .ends gm2n
 

@@ -101,8 +101,26 @@ def test_phase_drift_of_a_capacitive_node(tmp_path):
     assert found["phase_drift_deg"] == pytest.approx(drift, abs=1e-4)
     assert found["phase_drift_deg_c8_c24"] == pytest.approx(math.degrees(math.atan(10 / 56) - math.atan(10 / 72)), abs=1e-4)
     assert found["phase_deg_c0"] < found["phase_deg_c16"] < found["phase_deg_c31"]
+    for code in (8, 16, 24):
+        assert found[f"phase_deg_fit_c{code}"] == pytest.approx(1.0 - math.degrees(math.atan(10 / (48 + code))), abs=1e-4)
+    assert found["phase_worst_deg"] == pytest.approx(abs(1.0 - math.degrees(math.atan(10 / 56))), abs=1e-4)
     assert found["fixed_b_lsb"] == pytest.approx(10, rel=1e-6)
     assert found["best_code"] == 17
+
+
+def test_phase_at_the_reached_codes_follows_the_bits(tmp_path):
+    # Bit 3 read as twice its weight moves code 8 by 8 LSB and code 24 not at all against code 16
+    write_bench(tmp_path, {code: model(code, a=(20 + 10j) * LSB * B) for code in (0, 1, 16, 31)})
+    found = branch_post.figures(tmp_path)
+    (tmp_path / "branch_leg4.txt").write_text(f"frequency g b\n8.5e8 {(28 + 16) * LSB:.12e} 0.0\n")
+    doubled = branch_post.figures(tmp_path)
+    assert doubled["phase_deg_fit_c8"] != pytest.approx(found["phase_deg_fit_c8"], abs=0.05)
+
+
+def test_phase_with_a_missing_tone_fails(tmp_path):
+    write_bench(tmp_path, {31: 0j})
+    with pytest.raises(SpectrumError, match="notch node has no 850 MHz tone"):
+        branch_post.figures(tmp_path)
 
 
 def test_load_admittance_adds_the_bits_that_are_set():
