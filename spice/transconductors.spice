@@ -68,7 +68,7 @@ Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against 
 Xcg gate vdd cap_cmim w=40u l=40u
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=1070u l=0.5u ng=214 as=209.3p ad=203.3p ps=1193.72u pd=1151.32u  ; 0.67 mA, the density of the 12-finger units kept for 32 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
-Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
+Xdecap vdd_h vss supply_decap fingers=1338               ; 0.35 nF, a third of the first 1 nF as the header; with 1 nF the supply took 1.2 us to charge
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=43u l=43u  ; 2.8 pF, the first 2.1 pF for each 12 fingers
@@ -104,7 +104,7 @@ Xrg pd gate vss rppd w=1u l=3.8u b=0                     ; about 1 kohm against 
 Xcg gate vdd cap_cmim w=40u l=40u
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=1330u l=0.5u ng=266 as=258.7p ad=252.7p ps=1473.48u pd=1431.08u  ; 0.83 mA, the density of the 12-finger units kept for 40 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
-Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
+Xdecap vdd_h vss supply_decap fingers=1108               ; 0.29 nF, in proportion to the header as in gm2r
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=67u l=67u  ; 6.7 pF, about 4 pF for each 12 fingers, since 2 pF left the gate divider lossy
@@ -128,6 +128,8 @@ Xro_n out_n vss vss rppd w=0.5u l=68u b=0
 * and 1.08 V, and there its triode resistance against this capacitor divides a 50 MHz supply tone
 * down by about 16 dB. L = 2 um keeps the channel's series resistance far below the 3 ohm of the
 * capacitance at 50 MHz. It sits on vdd_h only, never on vdd, where its gate leakage would double.
-.subckt supply_decap vdd_h vss
-Xc vss vdd_h vss vss sg13_lv_nmos w=40000u l=2u ng=4000 as=7603p ad=7600p ps=41540.6u pd=41520u   ; 1.04 nF at 13 fF/um2
+* fingers must be even. gm2n and gm2r take it in proportion to their header, so that their supply
+* charges in the same time after power-up and the header's triode resistance against it stays.
+.subckt supply_decap vdd_h vss fingers=4000
+Xc vss vdd_h vss vss sg13_lv_nmos w={10u*fingers} l=2u ng={fingers} as={10u*(0.68u+(fingers/2-1)*0.38u)} ad={10u*fingers/2*0.38u} ps={4*10.34u+(fingers/2-1)*20.76u} pd={fingers/2*20.76u}   ; 1.04 nF at 13 fF/um2 with 4000 fingers
 .ends supply_decap
