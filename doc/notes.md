@@ -437,6 +437,67 @@ corner named.
   -9.8 / -12.2 / -13.6 dBc of the 900 MHz line at fast_hot / typical / slow_cold, with no LO beat among
   the five largest lines at any node.
 
+## Notch core rescaled (R23, R28, R29)
+
+The kit's DRC deck flags more than 174,800 um2 of MIM, and the first core held about 505,300 um2. The
+core now holds 146,433 um2, counted as w times l over every cap_cmim in notch_core and its four trim
+loads (tests/test_notch_area.py): eight 27 pF paths of 18,000 um2 (20 units of 30 um in the layout),
+four 0.54 pF LO couplings, two 36 fF phase-trim capacitors and 235 um2 of leg capacitors in each trim
+load. The switches went from 32 to 9.2 um with the impedance, and gm2n and gm2r from six and four
+12-finger units a side to two units of 10 and two of 8 fingers (gm_unit takes a finger count), with
+headers, coupling capacitors and output bias resistors scaled alike.
+
+- **Fixed part at nout larger than expected.** The first rescale (LSB 12.3 kohm, 7 fF a leg, 26 LSB
+  base) read a fixed part of 2.60 + j2.26 mS at typical (34 LSB of conductance and 30 of susceptance,
+  against some 21 and 13 expected), so the span was 1.41, k(16) 0.90, V_n led V_r by 8.2 degrees at
+  code 16 and |H850(900)| at code 31 was only 14.72 dB under the centre. With 7 fF the bits' angle was
+  17 degrees against the fixed part's 41. The legs now carry about 12 fF on a 22 kohm LSB (0.5 um wide,
+  42.8 um long, since 0.5 um is the narrowest rppd), which gives them the fixed part's angle, the base leg
+  is 2 LSB, and the span comes from the LSB's magnitude against the fixed part alone.
+- **Open legs still couple.** An open leg's capacitor reaches vss through the switch's drain and the
+  rppd, so the small bits added less susceptance per LSB than the large ones (67.5 against 70.7 uS per
+  LSB) and the step from code 3 to 4 was the largest. The capacitors of bits 0 to 3 are 8, 5, 2 and 1%
+  over their weight, which evens the bits to 0.6%.
+- **Replica's fixed part.** The amplifier's input leaves the replica node's fixed part at 0.54 + j1.75 mS
+  (73 degrees, AC run with the amplifier's notch input driven as at the null). A 660 ohm rppd at each rout
+  brings it to about 40 degrees, near nout's, and the replica legs held at code 11 set k(16) near 1.
+- **The fixed part grows with the code.** With capacitive legs, estimates of nout's fixed part from two
+  codes differ by about 20% between codes 0 and 1 and codes 16 and 31 (1.85 + j1.90 against 2.23 +
+  j2.25 mS at typical), where the resistive legs of the first rescale gave the same part within 1%. The
+  span then falls short of 1 + 31 times the first step, and the first step measured from codes 0 and 1
+  is 0.15 to 0.3% above the fit's figure. The cause (the legs' capacitors at the tank's harmonics, or the
+  amplifier's input with the larger swing) is not yet separated (open).
+- **Span and step across the corners (open).** The span and the first step move together, and the MIM
+  legs turn the opposite way to the amplifier's MOS input over the corners (MIM up 10% at slow_cold,
+  the fixed part's susceptance down 10%). Three trim loads were run on the branch bench (the first at
+  typical only), and none met span and step at every corner:
+
+  | LSB, leg capacitor | typical | slow_cold | fast_hot | ff, 1.32 V, -40 C |
+  |---|---|---|---|---|
+  | 12.3 kohm, 7 fF (trial, typical only) | 1.413 / 1.31% | | | |
+  | 20 kohm, 13 fF (trial) | 1.644 / 2.09% | 1.708 / 2.30% | 1.616 / 1.98% | 1.678 / 2.19% |
+  | 22 kohm, 12 fF (a4ab840) | 1.566 / 1.82% | 1.622 / 2.004% | 1.541 / 1.72% | 1.596 / 1.91% |
+
+  Span and largest step from the fit. A model of the four simulated codes (1/h quadratic in the trim
+  admittance) shows no LSB and base leg that meet both at typical and slow_cold.
+- **Phase over the corners.** Flat legs leave the offset between corners: at code 16 V_n leads V_r by
+  0.97 / -0.80 / 0.46 degrees at typical / slow_cold / fast_hot and 2.29 at ff, 1.32 V, -40 C. fast_hot
+  and typical still drift 2.4 and 1.1 degrees from code 8 to 24, where slow_cold is flat, because the MIM
+  is 10% low at fast_hot.
+- **Slower tank.** The 850 MHz line at nout still moves 0.2% in 20 ns at code 0 at the end of the branch
+  run (about a 38 ns time constant at typical), since the load impedance rose about 4 times while the
+  path capacitors fell 3.5 times. The whole bench's warm-up and estimate codes were not rerun.
+- **Start-up after the smaller groups.** With the headers scaled to the units and 1 nF still on each
+  supply, gm2n's and gm2r's supplies were still charging at the end of the 1.2 us start-up run (0.8 mA
+  into 1 nF). Their supply capacitors now scale with their headers (0.29 and 0.35 nF), which keeps the
+  header's triode resistance against them as before, and the start-up bench settles in 553 / 691 /
+  448 ns at typical / slow_cold / fast_hot (bc6ce25).
+- **Gain at the slow corners.** With fewer gm2 gates on tank B's node the chain at code 16 (supply
+  bench, no mismatch) reads 19.08 / 17.70 dB at typical / fast_hot (a4ab840), and 16.07 dB at slow_cold
+  and 14.57 dB at ss, 1.08 V, 85 C (bc6ce25). The worst products are 45.9 / 47.7 dB and 40.6 / 40.5 dB
+  under the carrier there. The power bench reads 14.49 mW at typical (bc6ce25). The current freed in gm2n
+  and gm2r is not spent elsewhere.
+
 ## Benches
 
 - **CI over its unit budget (R18).** R-8 took 41.7 power-bench units: the whole bench 7.7 / 9.5 / 7.8
