@@ -33,18 +33,20 @@ PRESET_SETUP = 2e-9
 
 # CALIBRATION FROM THE PRESET
 # The preset lies one step from the estimated best, below it or above it by corner. From below the
-# first trial wins and the logic is done 28 cycles after the preset edge; from above it loses and
-# the down trial wins after 44.
+# first trial wins and the logic is done 32 cycles after the preset edge; from above it loses and
+# the down trial wins after 48.
 PRESET_SIDE = {"typical": -1, "slow_cold": 1, "fast_hot": -1}
 CLOCK_PERIOD = 1 / 56.25e6
-# The bench's build of the search waits W0 = 8 cycles after the preset, as long as the product's W after
-# any trim change: the chain is warm and the preset lies at most four codes from the last estimate code.
+# The bench's build of the search waits W0 = 12 cycles after the preset. The chain is warm, but the preset
+# lies up to four codes from the last estimate code, and after 8 cycles hold A still rose about 0.6 mV a
+# cycle as it closed at slow_cold, behind the notch tank's 45 to 55 ns phase settling. A hold A that
+# closes low favours the preset in a down trial.
 # A load must come before the wait and the sample after reset or after the last load run out (W0 plus
 # SAMPLE), or the search would move the code for a trial.
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 12
 SAMPLE_CYCLES = 4
-LONGEST_PATH_CYCLES = 44
-LIBRARY = "cal_search_w8.so"
+LONGEST_PATH_CYCLES = 48
+LIBRARY = "cal_search_w12.so"
 
 # GAIN WINDOW AFTER DONE (time since done)
 # The tone starts at done. Its 900 MHz part through the notch path settles with the notch tank's

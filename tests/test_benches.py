@@ -57,11 +57,12 @@ def test_estimate_codes_load_inside_the_settle_wait(corner):
 
 
 def test_a_long_warmup_reloads_the_reset_code(monkeypatch):
-    monkeypatch.setitem(whole.WARMUP, "typical", 40 * whole.CLOCK_PERIOD)
+    cycles = 3.5 * (whole.SETTLE_CYCLES + whole.SAMPLE_CYCLES)
+    monkeypatch.setitem(whole.WARMUP, "typical", cycles * whole.CLOCK_PERIOD)
     plan, _ = whole.estimate_plan("typical")
     reloads = [load for _, load, window in plan if window is None]
     assert len(reloads) >= 3
-    assert whole.edge(reloads[-1]) < 40 * whole.CLOCK_PERIOD
+    assert whole.edge(reloads[-1]) < cycles * whole.CLOCK_PERIOD
 
 
 def test_estimate_refuses_a_code_settle_past_the_wait(monkeypatch):
