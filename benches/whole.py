@@ -9,9 +9,12 @@ from deck import BenchError  # noqa: E402
 from mounch import figures, spectrum  # noqa: E402
 
 # LEVELS
-# Set for a linear chain: at -21 dBm the passband gain falls 0.1 to 0.5 dB (desense bench). The
-# squarer's decision goes with the square of the level, so the pilot also sets the detector's margin.
-PILOT_DBM = -21.0
+# Set for a linear chain. The squarer's decision goes with the square of the level, so the pilot also sets
+# the detector's margin. Since the rescaled notch core lightened tank B's node the chain gains about 4 dB
+# more, and at -21 dBm a third-order product at the amplifier held the null near 29 dB (a fixed error
+# 29 dB under the notch path's gain, against 39 dB at -25 dBm), with the gain 1.0 to 1.2 dB under the
+# gain without the pilot. At -25 dBm the residue at the detector is about what -21 dBm gave before.
+PILOT_DBM = -25.0
 TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
 
 # TRIM ESTIMATE
@@ -44,6 +47,7 @@ CLOCK_PERIOD = 1 / 56.25e6
 # A load must come before the wait and the sample after reset or after the last load run out (W0 plus
 # SAMPLE), or the search would move the code for a trial.
 SETTLE_CYCLES = 12
+LOAD_GAP = 2
 SAMPLE_CYCLES = 4
 LONGEST_PATH_CYCLES = 48
 LIBRARY = "cal_search_w12.so"
@@ -85,7 +89,8 @@ def estimate_plan(corner):
     """The clock edge that loads each estimate code and the start of its window, counted from a reset at
     time zero. The reset code's window closes the warm-up and needs no load (None); a load of the reset code
     with no window (None) only restarts the search's wait. Every load comes before the search's settle wait
-    and sample run out, so it never starts a trial."""
+    and sample run out, so it never starts a trial. The logic takes a load only on a rising preset_en, which it
+    samples on the clock, so two loads are at least LOAD_GAP edges apart."""
     warmup = WARMUP.get(corner, max(WARMUP.values()))
     window = round(warmup / GRID) * GRID
     wait = SETTLE_CYCLES + SAMPLE_CYCLES
@@ -93,6 +98,10 @@ def estimate_plan(corner):
     while first_edge_after(window + WINDOW) - previous >= wait:
         previous += wait - 1
         plan.append((WARMUP_CODE, previous, None))
+    # A reload on the edge before the next code's load would swallow that load
+    if plan and first_edge_after(window + WINDOW) - previous < LOAD_GAP:
+        previous -= LOAD_GAP
+        plan[-1] = (WARMUP_CODE, previous, None)
     plan.append((WARMUP_CODE, None, window))
     moment = window + WINDOW
     for code in ESTIMATE_CODES[1:]:

@@ -49,7 +49,7 @@ def test_estimate_codes_load_inside_the_settle_wait(corner):
     loads = [load for _, load, _ in plan if load is not None]
     assert loads == sorted(loads)
     wait = whole.SETTLE_CYCLES + whole.SAMPLE_CYCLES
-    assert all(later - earlier < wait for earlier, later in zip([0, *loads], loads))
+    assert all(whole.LOAD_GAP <= later - earlier < wait for earlier, later in zip([0, *loads], loads))
     # each loaded code's window starts after its settle and the run stops at the end of the last window
     assert all(window >= whole.edge(load) + whole.CODE_SETTLE for _, load, window in measured[1:])
     assert measured[1][2] >= measured[0][2] + whole.WINDOW
