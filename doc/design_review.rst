@@ -251,3 +251,84 @@ are kept here. R15, R16, R19 and R20 are why the calibration could not decide by
      - Budgets counted in power-bench units. The whole bench's window without the pilot is gone (the desense bench gives that gain); its first estimate window closes the warm-up at the reset code (slow_cold keeps a 260 ns warm-up, since 180 ns misplaced the estimate by a code); the preset loads on the first edge 2 ns after the estimate stops; the bench's build of the search waits 8 cycles after the preset, as long as the product's wait after any trim change. The supply bench reads one 20 ns window (110 ns runs) and iip3 one 40 ns window (130 ns runs). make cpu-rate prints every bench that a row names in units.
      - timed clean-clone run; make cpu-rate
      - R-9 (clean clone of 9a67a15, alone on the machine): 104.1 CPU minutes and 28.8 minutes on 8 cores; its power bench took 182.5 s, so R-9 is 34.2 units against 40 (met). The whole bench took 6.4 / 9.2 / 6.4 units at typical / slow_cold / fast_hot against 7 where the up trial wins and 9 at slow_cold, where the down trial runs (slow_cold 2% over, pending as ci_time); by the run folders' file times the twelve supply runs took about 8.8 units and iip3 1.7. make cpu-rate on commit 70f852d (typical, outside CI, alone on the machine): the power bench 186.4 CPU s; whole 6.83 units (its whole CPU time, with Python and the logic's bridges, against 6.4 from ngspice's session in R-9), supply 3.76 (4 samples), iip3 1.94, startup 0.09, tank 0.08, the rest 0.01 each; 13.8 units for every named bench at typical. A 2-core run has not been timed.
+
+Review of the third round
+-------------------------
+
+The circuit after the calibration and gain rounds was read at review with a clean-clone run at commit
+22e0206, the holds through every sample and strobe at slow_cold, the whole bench with two mismatch draws
+at slow_cold and fast_hot and at two crossings, and a short Magic script that took a MOS, a MIM array and
+an rppd through signoff's DRC, LVS and extraction. Its findings R21 to R30 are kept here. R24 to R27 and
+R30 belong to the drawn core, the model and the noise estimate, which are not built yet, so they carry
+their planned test only. Run R-10 is the clean-clone signoff run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R21
+     - Under mismatch at slow_cold the last decision followed the detector's drift, not the residue: in two draws the logic stayed one code above the best, on decisions of -1.96 and +0.85 mV.
+     - serious
+     - The slow nodes were found in a chain run at slow_cold: the LO gate bias vlo (46 ns, now 27 ns with a divider of half the resistance), the notch tank after a code step (35 ns in magnitude, 45 to 55 ns in phase) and the rectifier with its tracking holds (22 to 30 ns). Bias nodes moved under 0.01 mV. The whole bench's build of the search now waits 12 cycles after the preset, so hold A closes settled. The tank and detector constants are not cut.
+     - make mismatch (the whole bench with 4 fixed-seed draws at slow_cold and fast_hot, review/mismatch.toml, outside CI); the holds read from the whole bench's waveforms
+     - make mismatch on commit db224e6 (outside CI), slow_cold, four draws: final code 17 / 16 / 15 / 15, each the lowest of the three fitted residues (-36.32 against -25.71 and -22.08 dB; -25.93 against -24.54 and -19.87; -25.58 against -22.48 and -20.60; -25.87 against -20.47 and -22.67), first and down decisions -22.14 and 9.64 / -33.11 and 19.93 / -22.28 and 10.58 / -17.79 and 3.36 mV, rejection 53.61 / 42.19 / 41.26 / 42.05 dB. In draw 1 the LO beats stood 2.43 dB over the deeply nulled residue at the squarer. The four fast_hot draws were stopped for time and have not been run on this commit (on the commit before the pilot change, at -21 dBm, all five fast_hot runs left the estimated best code). Nominal slow_cold in R-10: preset 17, final 16, estimate 15.61, rejection 42.07 dB.
+   * - R22
+     - The null is thin at ff, 1.32 V, -40 C (31.7 dB), and the LO beats sat 2.25 dB under the residue at fs, 1.08 V, -40 C.
+     - minor
+     - make crossings runs each block's shortest bench at the seven crossings (review/crossings.toml adds the skew and passive corners), and make crossings-whole the whole bench at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C.
+     - make crossings, make crossings-whole (outside CI)
+     - make crossings on commit 882672f, before the rescale (outside CI): every row met at the seven crossings, startup at most 728 ns, loop margins at least 70.3 degrees, the detector's one-step margin 5.9 mV at ss, 1.08 V, 85 C and 6.6 mV at ff, 1.08 V, 85 C, and the amplifier 3.71 dB at ff, 1.08 V, 85 C against 6.20 dB at typical. The whole bench at the two crossings on the rescaled core with the -21 dBm pilot lost an estimate load at ss, 1.08 V, 85 C and read 20.68 dB at ff, 1.32 V, -40 C (unmet); neither has been run with the -25 dBm pilot (pending as corners).
+   * - R23
+     - The notch core held 505,300 um2 of MIM against the 174,800 um2 that the kit's DRC deck allows a layout (MIM.gR).
+     - fatal
+     - The core scaled before it is drawn: eight 27 pF path capacitors of 18,000 um2 (150 by 120 um, 20 units of 30 um in the layout), 9.2 um switches and 0.54 pF LO couplings, a 22 kohm trim LSB with a leg capacitor at the fixed part's angle, the replica alike, and gm2n and gm2r scaled down.
+     - own row notch_core_mim (make mim-area); DRC of the drawn core
+     - Own row notch_core_mim in R-10: 146,433 um2 (met). The whole IP holds 468,835 um2 (make mim-area), 2.68 times the kit's recommended total per chip, of which the notch core is the only drawn part. DRC of the drawn core is not built.
+   * - R24
+     - Magic extracts one device per finger and per MIM unit, so today's fingers would nearly double the power bench's devices.
+     - serious
+     - Trim leg MOS with at most four fingers and one rppd a leg, on the schematic too. Units counted against the schematic power bench.
+     - make cpu-rate with the device count on both netlists
+     - The rescaled schematic has at most four fingers on every trim and replica leg MOS and one rppd a leg. The layout and the extracted count are not built.
+   * - R25
+     - The remaining benches would take about 69 units against 55.
+     - serious
+     - Per draw only what mismatch moves; an agreement run as short as the power bench; faults on short rows.
+     - make cpu-rate on each new bench; a timed clean-clone run with the faults
+     - The one planted fault so far reruns the startup row, about 16 CPU s a corner. The model's benches are not built.
+   * - R26
+     - A model that took V_n / V_r from a transistor run of both branches would judge the null against itself.
+     - serious
+     - The model's branches from block runs only, a branch run printed beside it as a diagnostic.
+     - a review run with the model's switch resistance 1.5 times too high fails model_agreement
+     - Not built.
+   * - R27
+     - Swapping two gate phases on one side is no layout fault that LVS or any figure can see.
+     - minor
+     - Plant an open trim leg or one MSB unit left off.
+     - signoff run signoff/notch_core.toml shows LVS turning from pass to fail
+     - Not built.
+   * - R28
+     - Scaled by 3.5 with narrow legs the trim drifts 6.6 degrees over codes 8 to 24 and spans 1.44.
+     - serious
+     - The fixed part at nout measured 2.6 + j2.3 mS (34 and 30 LSB), more than the plan's estimate, so the LSB is 22 kohm (0.5 um by 42.8 um rppd, longer because 0.5 um is the narrowest) with about 12 fF across each LSB, which gives every leg the fixed part's 41 degrees. The small bits carry 1 to 8% extra capacitance, since an open leg still couples. The replica's legs are held at code 11, and a 660 ohm rppd on each rout brings its fixed part from 73 to about 40 degrees.
+     - branch bench at the three corners and at ff, 1.32 V, -40 C (make review-blocks, outside CI)
+     - Branch bench on commit a4ab840 (outside CI): phase at codes 8 / 16 / 24 / best 0.35 / 0.97 / 1.47 / 1.05 degrees at typical, -0.89 / -0.80 / -0.69 / -0.80 at slow_cold, -0.86 / 0.46 / 1.505 / 0.89 at fast_hot and 1.43 / 2.29 / 2.95 / 2.57 at ff, 1.32 V, -40 C; best code 17 / 16 / 19 / 19; span 1.566 / 1.622 / 1.541 / 1.596; largest step 1.82 / 2.004 / 1.72 / 1.91%; |H850(900)| at code 31 15.73 / 16.20 / 15.60 / 15.06 dB under the centre. Unmet at fast_hot (span, phase at 24), slow_cold (step) and ff, 1.32 V, -40 C (phase), after three trim loads (design notes); pending as replica_phase.
+   * - R29
+     - The amplifier's Miller-loaded input loads the rescaled reference branch, and gm1 cannot make up the 1.8 to 2.1 dB.
+     - serious
+     - gm2r scaled by 3.0 and gm2n by 3.6 (two units of 8 and of 10 fingers a side), so that tank B's node drives fewer gates. The current freed is not spent.
+     - supply bench without the pilot at slow_cold and at ss, 1.08 V, 85 C; whole.gain_db
+     - Supply bench without the pilot (outside CI): 19.08 / 16.07 / 17.70 dB at typical / slow_cold / fast_hot and 14.57 dB at ss, 1.08 V, 85 C. whole.gain_db in R-10 with the -25 dBm pilot: 18.66 / 15.89 / 17.38 dB (met, over the 13 dB target at slow_cold). Power 14.67 mW at typical in R-10. The whole bench at ss, 1.08 V, 85 C has given no figure on the rescaled core.
+   * - R30
+     - Each rescaled branch's noise referred to V_bp rises about 3.5 times.
+     - minor
+     - Stretch row only, with each branch's share printed.
+     - the noise bench
+     - Not built.

@@ -513,6 +513,26 @@ headers, coupling capacitors and output bias resistors scaled alike.
   under the carrier there. The power bench reads 14.49 mW at typical (bc6ce25). The current freed in gm2n
   and gm2r is not spent elsewhere.
 
+- **Pilot too strong for the lighter chain.** On the rescaled core the whole bench at -21 dBm read
+  29.74 dB of rejection at typical and 27.6 to 30.1 dB at fast_hot over five draws, while the branches'
+  ratio at the estimate codes sat within 1 degree of zero phase. The estimate windows separate the
+  output into the notch difference A (1 - V_n / V_r) and a part E that no code moves: E / A was -29 dB at
+  -21 dBm, -39 dB at -25 dBm and -46 dB at -28 dBm (typical, outside CI), about 2.4 dB for each dB of
+  pilot, so it is a third-order product. tank B's node drives fewer gm2 gates now and the chain gains
+  about 4 dB more, so the same pilot swings the branches and the amplifier 4 dB harder, and the gain
+  with the pilot read 1.0 to 1.2 dB under the gain without it. The pilot is now -25 dBm, which puts
+  the residue at the detector near what -21 dBm gave on the first core.
+- **An estimate load swallowed.** With the bench's search build waiting 12 cycles after a load, the
+  warm-up's last reload of code 16 fell on the edge before the load of code 20 at slow_cold. The logic
+  takes a load only on a rising preset_en, sampled on the clock, so the second load was lost, codes 16
+  and 20 read the same branch ratio and the fit put the best code at 30 to 31. The plan now keeps loads
+  two edges apart, and the plan test checks it at every corner.
+- **Hold A closing on a rising preset.** After the preset the bench's search build waited 8 cycles,
+  and at slow_cold hold A still rose about 0.6 mV a cycle as it closed (whole bench on 2b7735e, outside
+  CI), behind the notch tank's 45 to 55 ns phase settling after a step of up to four codes from the
+  last estimate code. A hold A that closes low favours the preset in a down trial, which is the R21
+  failure. The bench's build now waits 12 cycles after the preset (about 4.3 time constants).
+
 ## Benches
 
 - **CI over its unit budget (R18).** R-8 took 41.7 power-bench units: the whole bench 7.7 / 9.5 / 7.8
