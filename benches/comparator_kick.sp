@@ -1,4 +1,4 @@
-Comparator kick on 1 pF holds at decision levels through an up trial and a down trial
+Comparator kick on 2 pF holds at decision levels through an up trial and a down trial
 
 .param tclk=17.7778n edge=80p
 
@@ -42,11 +42,11 @@ Vsb src_b 0 pwl(0 {b_up} {7*tclk} {b_up} {7*tclk+1n} {b_down})
 Xra src_a ra 0 rppd w=0.5u l=9u b=0
 Xsan ra sample_a hold_a 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsap ra sample_a_b hold_a vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xcha hold_a 0 cap_cmim w=26u l=26u
+Xcha hold_a 0 cap_cmim w=36.5u l=36.5u  ; the envelope's 2 pF hold
 Xrb src_b rb 0 rppd w=0.5u l=9u b=0
 Xsbn rb sample_b hold_b 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsbp rb sample_b_b hold_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xchb hold_b 0 cap_cmim w=26u l=26u
+Xchb hold_b 0 cap_cmim w=36.5u l=36.5u
 Xcmp vdd 0 vbn cal_en hold_a hold_b strobe swap cmp comparator
 .ends kick_case
 
@@ -189,7 +189,7 @@ print a_move d_move
 
 * WIDE CASE
 * Across the first swap edge each hold shares the input capacitance Cx,
-* charged to the other hold, so their difference drops by 2 Cx (B - A) / 1 pF.
+* charged to the other hold, so their difference drops by 2 Cx (B - A) / C, with C the 2 pF hold.
 let t_before = 5*tclk - 0.3e-9
 let t_after = 5.5*tclk
 meas tran wa_ref find v(a_wide) at=$&t_ref_a
@@ -197,7 +197,7 @@ meas tran wa_before find v(a_wide) at=$&t_before
 meas tran wb_before find v(b_wide) at=$&t_before
 meas tran wa_after find v(a_wide) at=$&t_after
 meas tran wb_after find v(b_wide) at=$&t_after
-let wide_cx_ff = ((wa_after - wa_before) - (wb_after - wb_before))/(2*(wb_before - wa_before))*1e-12*1e15
+let wide_cx_ff = ((wa_after - wa_before) - (wb_after - wb_before))/(2*(wb_before - wa_before))*2e-12*1e15
 let wide_a_move = 0
 let k = 0
 while k < 4

@@ -39,7 +39,7 @@ def pulses(intervals, vdd):
 def schedule(corner, codes):
     """Start of the decisions, the code segments, the controls' high intervals and the stop."""
     period = whole.CLOCK_PERIOD
-    first = whole.WARMUP.get(corner, max(whole.WARMUP.values())) + FIRST_TRACK_CYCLES * period
+    first = whole.warmup(corner) + FIRST_TRACK_CYCLES * period
     starts = [first + index * DECISION_CYCLES * period for index in range(len(codes) - 1)]
     segments = [(0.0, codes[0]), *((start, code) for start, code in zip(starts, codes[1:]))]
     tracks = {"a": [(0.0, first)], "b": []}
@@ -101,7 +101,7 @@ def read_phase(wave, codes, corner, vdd):
     """Held value, residue and rectifier spectrum of each code, and each decision's strobes."""
     starts, *_ = schedule(corner, codes)
     period = whole.CLOCK_PERIOD
-    openings = {0: (whole.WARMUP.get(corner, max(whole.WARMUP.values())) + FIRST_TRACK_CYCLES * period, "a")}
+    openings = {0: (whole.warmup(corner) + FIRST_TRACK_CYCLES * period, "a")}
     for index, start in enumerate(starts):
         openings[index + 1] = (start + TRACK_CYCLES * period, "b" if index % 2 == 0 else "a")
     held, residues, margins = {}, {}, {}

@@ -20,7 +20,7 @@ def sweep(env, folder, codes):
     vdd = float(env["vdd"])
     period = whole.CLOCK_PERIOD
     segment = (SETTLE_CYCLES + SAMPLE_CYCLES) * period
-    warmup = whole.WARMUP.get(env["corner"], max(whole.WARMUP.values()))
+    warmup = whole.warmup(env["corner"])
     starts = [warmup + index * segment for index in range(len(codes))]
     stop = starts[-1] + segment + 2e-9
     points = ["0 0"]

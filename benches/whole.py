@@ -20,14 +20,18 @@ TONE_EMF = 0.040           # 20 mV available differential at 900 MHz
 # TRIM ESTIMATE
 # The chain warms up at the logic's reset code, since the notch tank takes about seven time constants
 # to start. The end of the warm-up is the first estimate window, at the reset code; the second code then
-# settles from it. At slow_cold the ratio of the branches at code 16 still moved 0.2% in 10 ns at 180 ns,
-# settling with about 38 ns, and a window there put the estimate at 16.28 where the residues read
-# before the holds put the best at 17 (design notes), so slow_cold warms up for 260 ns. A warm-up past
-# the search's wait after reset is kept going by loading the reset code again.
+# settles from it. The fit is only as good as its windows are settled: the residue is the small difference
+# of two branches, so a few hundredths of a degree in the notch branch's phase move the fitted best code.
+# After a code step the branches' ratio settles in magnitude with the notch tank's time constant TAU, and
+# in phase about twice as slowly; at 80 ns its phase was still 0.12 degrees (typical) and 0.18 degrees
+# (slow_cold) from its settled value, and run R-10's estimate at typical read 17.80 where the same fit on
+# settled windows reads 17.34 and the output's residues at 17 and 18 put 17 0.3 dB lower (design notes).
+# So each code settles for six time constants, and the warm-up lasts eight.
 WARMUP_CODE = 16
-WARMUP = {"typical": 140e-9, "slow_cold": 260e-9, "fast_hot": 120e-9}
+TAU = {"typical": 26e-9, "slow_cold": 34e-9, "fast_hot": 21e-9}
+WARMUP_TAUS = 8
+SETTLE_TAUS = 6
 ESTIMATE_CODES = (WARMUP_CODE, 20)
-CODE_SETTLE = 80e-9
 WINDOW = 20e-9             # 850 and 900 MHz are whole bins of 20 ns, as are their LO products
 # The preset code is set in the bench once the run has stopped after the estimate; its levels replace the
 # last estimate code's 1 ns after the stop, and the logic loads it on the first clock edge at least this
@@ -85,14 +89,26 @@ def first_edge_after(moment):
 
 # TRIM ESTIMATE
 
+def tau(corner):
+    """The notch tank's time constant at a corner; a corner without one takes the slowest."""
+    return TAU.get(corner, max(TAU.values()))
+
+
+def warmup(corner):
+    return WARMUP_TAUS * tau(corner)
+
+
+def code_settle(corner):
+    return SETTLE_TAUS * tau(corner)
+
+
 def estimate_plan(corner):
     """The clock edge that loads each estimate code and the start of its window, counted from a reset at
     time zero. The reset code's window closes the warm-up and needs no load (None); a load of the reset code
     with no window (None) only restarts the search's wait. Every load comes before the search's settle wait
     and sample run out, so it never starts a trial. The logic takes a load only on a rising preset_en, which it
     samples on the clock, so two loads are at least LOAD_GAP edges apart."""
-    warmup = WARMUP.get(corner, max(WARMUP.values()))
-    window = round(warmup / GRID) * GRID
+    window = round(warmup(corner) / GRID) * GRID
     wait = SETTLE_CYCLES + SAMPLE_CYCLES
     plan, previous = [], 0
     while first_edge_after(window + WINDOW) - previous >= wait:
@@ -108,7 +124,7 @@ def estimate_plan(corner):
         load = first_edge_after(moment)
         if load - previous >= wait:
             raise BenchError(f"code {code} would load {load - previous} cycles after the last, past the settle wait")
-        window = round((edge(load) + 1e-9 + CODE_SETTLE) / GRID) * GRID
+        window = round((edge(load) + 1e-9 + code_settle(corner)) / GRID) * GRID
         plan.append((code, load, window))
         moment, previous = window + WINDOW, load
     return plan, moment
@@ -233,6 +249,9 @@ def calibrate(env, folder, side):
     vdd = float(env["vdd"])
     plan, estimate_stop = estimate_plan(env["corner"])
     final_load = first_edge_after(estimate_stop + PRESET_SETUP)
+    last_load = max(load for _, load, _ in plan if load is not None) if any(load is not None for _, load, _ in plan) else 0
+    if final_load - last_load >= SETTLE_CYCLES + SAMPLE_CYCLES:
+        raise BenchError(f"the preset would load {final_load - last_load} cycles after the last estimate code, past the settle wait")
     _, end = after_done(env["corner"])
     limit = edge(final_load + LONGEST_PATH_CYCLES + 1) + end + 20e-9
     stop = limit + 200e-9
@@ -281,6 +300,24 @@ def calibrate(env, folder, side):
 
 def code_at(wave, moment, vdd):
     return sum(int(figures.value_at(wave, f"trim{bit}", moment) > vdd / 2) << bit for bit in range(5))
+
+
+def held_residues(wave, vdd):
+    """The output's residue at the pilot, in dB over the available pilot, in the window just ahead of each
+    closing of a hold, by the code held there; a code held twice keeps its later window. These are the
+    residues that the detector compared, read where the rejection is read."""
+    closings = sorted(figures.falling_edges(wave.time, wave["sample_a"], vdd / 2) +
+                      figures.falling_edges(wave.time, wave["sample_b"], vdd / 2))
+    held = {}
+    for moment in closings:
+        end = moment - 1e-9
+        code = code_at(wave, end, vdd)
+        if code != code_at(wave, end - WINDOW, vdd):
+            raise BenchError(f"the code moved in the window before the hold at {moment * 1e9:.4g} ns")
+        held[code] = figures.gain_db(wave, figures.PILOT, round((end - WINDOW) / GRID) * GRID, WINDOW)
+    if not held:
+        raise BenchError("no hold closed")
+    return held
 
 
 def residue_window(wave, final, vdd):
@@ -364,7 +401,15 @@ def main():
     print(f"image_margin_db = {figures.smallest_margin(margins, figures.IMAGES):.4g}")
     print(f"beat_margin_db = {figures.smallest_margin(margins, figures.BEATS):.4g}")
     print(f"simulated_ns = {1e9 * wave.time[-1]:.1f}")
-    print(f"moved_toward_best = {int(final == nearest)}")
+    # DIRECTION
+    # The logic must leave the preset, and for the code whose residue is the least of those it held, as the
+    # output reads them. The estimate only places the preset; a preset that is itself the least fails here.
+    held = held_residues(uniform, vdd)
+    for code, value in sorted(held.items()):
+        print(f"residue_held_c{code}_db = {value:.4g}")
+    least = min(held, key=held.get)
+    print(f"code_least_held = {least}")
+    print(f"moved_toward_best = {int(final != preset and final == least)}")
 
 
 if __name__ == "__main__":

@@ -172,14 +172,15 @@ Xrl rect vss vss rppd w=1u l=36u b=0                         ; 9 kohm
 Xcr rect vss cap_cmim w=20u l=20u                            ; 600 fF, 5.4 ns with the load
 
 * HOLD A
-Xra rect ra vss rppd w=0.5u l=9u b=0                         ; 5 kohm with the hold, a 5 ns time constant
+Xra rect ra vss rppd w=0.5u l=9u b=0                         ; 5 kohm with the hold, a 10 ns time constant, under the chain's 22 to 30 ns
 Xsan ra sample_a hold_a vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small beside the 5 kohm, low charge injection
 Xsap ra sample_a_b hold_a vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches the NMOS conductance
-Xcha hold_a vss cap_cmim w=26u l=26u                         ; 1 pF, kT/C noise 64 uV
+Xcha hold_a vss cap_cmim w=36.5u l=36.5u                     ; 2 pF: each swap edge shares the comparator's input charge with a hold,
+*                                                              which moved the held difference 6 to 7% of itself at 1 pF (R-10); kT/C 45 uV
 
 * HOLD B
 Xrb rect rb vss rppd w=0.5u l=9u b=0
 Xsbn rb sample_b hold_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsbp rb sample_b_b hold_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xchb hold_b vss cap_cmim w=26u l=26u
+Xchb hold_b vss cap_cmim w=36.5u l=36.5u
 .ends envelope

@@ -44,21 +44,21 @@ def test_estimate_codes_load_inside_the_settle_wait(corner):
     assert [code for code, _, _ in measured] == list(whole.ESTIMATE_CODES)
     # the reset code's window closes the warm-up and needs no load; other loads of it only restart the wait
     assert measured[0][:2] == (whole.WARMUP_CODE, None)
-    assert measured[0][2] == pytest.approx(whole.WARMUP[corner])
+    assert measured[0][2] == pytest.approx(whole.warmup(corner))
     assert all(code == whole.WARMUP_CODE for code, _, window in plan if window is None)
     loads = [load for _, load, _ in plan if load is not None]
     assert loads == sorted(loads)
     wait = whole.SETTLE_CYCLES + whole.SAMPLE_CYCLES
     assert all(whole.LOAD_GAP <= later - earlier < wait for earlier, later in zip([0, *loads], loads))
     # each loaded code's window starts after its settle and the run stops at the end of the last window
-    assert all(window >= whole.edge(load) + whole.CODE_SETTLE for _, load, window in measured[1:])
+    assert all(window >= whole.edge(load) + whole.code_settle(corner) for _, load, window in measured[1:])
     assert measured[1][2] >= measured[0][2] + whole.WINDOW
     assert stop == pytest.approx(plan[-1][2] + whole.WINDOW)
 
 
 def test_a_long_warmup_reloads_the_reset_code(monkeypatch):
     cycles = 3.5 * (whole.SETTLE_CYCLES + whole.SAMPLE_CYCLES)
-    monkeypatch.setitem(whole.WARMUP, "typical", cycles * whole.CLOCK_PERIOD)
+    monkeypatch.setattr(whole, "WARMUP_TAUS", cycles * whole.CLOCK_PERIOD / whole.tau("typical"))
     plan, _ = whole.estimate_plan("typical")
     reloads = [load for _, load, window in plan if window is None]
     assert len(reloads) >= 3
@@ -66,7 +66,7 @@ def test_a_long_warmup_reloads_the_reset_code(monkeypatch):
 
 
 def test_estimate_refuses_a_code_settle_past_the_wait(monkeypatch):
-    monkeypatch.setattr(whole, "CODE_SETTLE", 15 * whole.CLOCK_PERIOD)
+    monkeypatch.setattr(whole, "SETTLE_TAUS", 15 * whole.CLOCK_PERIOD / whole.tau("typical"))
     monkeypatch.setattr(whole, "ESTIMATE_CODES", (whole.WARMUP_CODE, 20, 24))
     with pytest.raises(deck.BenchError, match="settle wait"):
         whole.estimate_plan("typical")

@@ -532,6 +532,24 @@ headers, coupling capacitors and output bias resistors scaled alike.
   CI), behind the notch tank's 45 to 55 ns phase settling after a step of up to four codes from the
   last estimate code. A hold A that closes low favours the preset in a down trial, which is the R21
   failure. The bench's build now waits 12 cycles after the preset (about 4.3 time constants).
+- **Estimate read on an unsettled phase.** Run R-10 at typical kept the preset 17 where the estimate
+  read 17.80, and we first listed it as a wrong direction. The output's own residues in R-10's
+  waveforms, read in the 20 ns before each hold closes, were -14.62 / -14.34 / -13.02 dB at codes 17 /
+  18 / 16, so the logic had left the best code and the detector's -4.74 mV was right. The fit was
+  wrong: after a code step the branches' ratio settles in magnitude with the notch tank's time
+  constant, but its phase takes about twice as long, and 80 ns after the step it was still 0.12
+  degrees (typical) and 0.18 degrees (slow_cold) from its settled value. The residue is the small
+  difference of the two branches, so that phase moved the fitted best code by 0.46. The same fit on
+  R-10's settled windows at codes 16 and 18 reads 17.34 and puts 17 0.34 dB under 18, as the output
+  does. Each estimate code now settles for six time constants of the notch tank (156 / 204 / 126 ns
+  at typical / slow_cold / fast_hot) and the warm-up lasts eight (208 / 272 / 168 ns). The direction
+  figure is now read from the output's residues at the codes that the holds took: the logic must leave
+  the preset for the least of them, so it no longer depends on the fit.
+- **Swap edges shrink the held difference.** Each swap edge connects the comparator's first-stage gates,
+  charged to one hold, to the other hold. With 1 pF holds the held difference fell by 6 to 7% of itself
+  over a decision, and run R-10's hold_kick at slow_cold read 0.115 (a 1.64 mV move after the 27 mV up
+  decision, over the 14.26 mV down decision). The holds are now 2 pF. The comparator_kick bench at
+  slow_cold then reads a held-difference move of 3.1% of a step and hold A 2.1% (nominal, outside CI).
 
 ## Benches
 
