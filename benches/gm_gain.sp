@@ -53,9 +53,9 @@ Vi3n l3n 0 0
 * The margin is the header's source-drain voltage less its own saturation voltage (vdss)
 * at the operating point. Each group's header is one device.
 op
-let m1 = 1e3*(v(vdd_g1) - v(xg1.vdd_h) - @n.xg1.xh.nsg13_lv_pmos[vdss])
-let m2r = 1e3*(v(vdd_g2r) - v(xg2r.vdd_h) - @n.xg2r.xh.nsg13_lv_pmos[vdss])
-let m2n = 1e3*(v(vdd_g2n) - v(xg2n.vdd_h) - @n.xg2n.xh.nsg13_lv_pmos[vdss])
+let m1 = 1e3*(v(vdd_g1) - v(xg1.vdd_h) - @n.xg1.xheader.xh.nsg13_lv_pmos[vdss])
+let m2r = 1e3*(v(vdd_g2r) - v(xg2r.vdd_h) - @n.xg2r.xheader.xh.nsg13_lv_pmos[vdss])
+let m2n = 1e3*(v(vdd_g2n) - v(xg2n.vdd_h) - @n.xg2n.xheader.xh.nsg13_lv_pmos[vdss])
 let v1 = 1e3*(v(vdd_g1) - v(xg1.vdd_h))
 let v2r = 1e3*(v(vdd_g2r) - v(xg2r.vdd_h))
 let v2n = 1e3*(v(vdd_g2n) - v(xg2n.vdd_h))

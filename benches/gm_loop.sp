@@ -1,112 +1,142 @@
-gm_unit resistive feedback loop gain, gm1, gm2r and gm2n half circuits
-
-* Each side of a group is rebuilt here from gm_unit_core and gm_unit_feedback with a probe
-* between the feedback resistors and the gates. The header is half of the group's, and
-* vdd_h is grounded for the differential mode by an ideal capacitor.
+gm_unit resistive feedback loop gain, gm1, gm2r and gm2n
 
 .include ../spice/gm_unit.spice
+.include ../spice/transconductors.spice
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbn vlo bias
 
-* GM1 HALF, 50 OHM SOURCE, 250 OHM LOAD
-Xcp1 nd1 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xnd1 nd1 nd1 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xnc1 pd1 nd1 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd1 pd1 pd1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Xrg1 pd1 gate1 0 rppd w=1u l=19u b=0
-Xcg1 gate1 vdd cap_cmim w=40u l=40u
-Xh11 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh12 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh13 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh14 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh15 vh1 gate1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+* GM1, 50 OHM SOURCE, 250 OHM LOAD PER SIDE
+Xh1 vdd 0 vbp vh1 gm1_header
+* Only the p side is probed, and the n side does not cancel its supply current as it does in the
+* differential mode. The ideal capacitor holds vdd_h as that mode's ground.
 Cvh1 vh1 0 1u
-Rs1 in1 0 50
-Xri1 in1 0 0 rppd w=0.5u l=19u b=0
-Xci1 in1 gin1 cap_cmim w=105u l=105u
-Xco1 gout1 out1 cap_cmim w=73u l=73u
-Xro1 out1 0 0 rppd w=0.5u l=19u b=0
-Xrl1 out1 0 0 rppd w=4u l=3.6u b=0
-Xu11 vh1 0 gin1 gout1 gm_unit_core
-Xu12 vh1 0 gin1 gout1 gm_unit_core
-Xu13 vh1 0 gin1 gout1 gm_unit_core
-Xu14 vh1 0 gin1 gout1 gm_unit_core
-Xu15 vh1 0 gin1 gout1 gm_unit_core
-Xu16 vh1 0 gin1 gout1 gm_unit_core
-Xu17 vh1 0 gin1 gout1 gm_unit_core
-Xu18 vh1 0 gin1 gout1 gm_unit_core
-Xu19 vh1 0 gin1 gout1 gm_unit_core
-Xu110 vh1 0 gin1 gout1 gm_unit_core
-Xf11 gout1 fb1 0 gm_unit_feedback
-Xf12 gout1 fb1 0 gm_unit_feedback
-Xf13 gout1 fb1 0 gm_unit_feedback
-Xf14 gout1 fb1 0 gm_unit_feedback
-Xf15 gout1 fb1 0 gm_unit_feedback
-Xf16 gout1 fb1 0 gm_unit_feedback
-Xf17 gout1 fb1 0 gm_unit_feedback
-Xf18 gout1 fb1 0 gm_unit_feedback
-Xf19 gout1 fb1 0 gm_unit_feedback
-Xf110 gout1 fb1 0 gm_unit_feedback
-Vprobe1 fb1 gin1 dc 0 ac 1
-Iz1 0 gin1 dc 0 ac 0
 
-* GM2R HALF, 250 OHM SOURCE, 875 OHM LOAD
-Xcp2 nd2 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xnd2 nd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xnc2 pd2 nd2 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Xrg2 pd2 gate2 0 rppd w=1u l=19u b=0
-Xcg2 gate2 vdd cap_cmim w=40u l=40u
-Xh21 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh22 vh2 gate2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh23 vh2 gate2 vdd vdd sg13_lv_pmos w=135u l=0.5u ng=27 as=26.4p ad=26.4p ps=150.6u pd=150.6u
+* p side, probed
+Rs1p in1p 0 50
+Xri1p in1p 0 0 rppd w=0.5u l=19u b=0
+Xci1p in1p gin1p cap_cmim w=105u l=105u
+Xu1p1 vh1 0 gin1p gout1p gm_unit_core
+Xu1p2 vh1 0 gin1p gout1p gm_unit_core
+Xu1p3 vh1 0 gin1p gout1p gm_unit_core
+Xu1p4 vh1 0 gin1p gout1p gm_unit_core
+Xu1p5 vh1 0 gin1p gout1p gm_unit_core
+Xu1p6 vh1 0 gin1p gout1p gm_unit_core
+Xu1p7 vh1 0 gin1p gout1p gm_unit_core
+Xu1p8 vh1 0 gin1p gout1p gm_unit_core
+Xu1p9 vh1 0 gin1p gout1p gm_unit_core
+Xu1p10 vh1 0 gin1p gout1p gm_unit_core
+Xf1p1 gout1p fb1 0 gm_unit_feedback
+Xf1p2 gout1p fb1 0 gm_unit_feedback
+Xf1p3 gout1p fb1 0 gm_unit_feedback
+Xf1p4 gout1p fb1 0 gm_unit_feedback
+Xf1p5 gout1p fb1 0 gm_unit_feedback
+Xf1p6 gout1p fb1 0 gm_unit_feedback
+Xf1p7 gout1p fb1 0 gm_unit_feedback
+Xf1p8 gout1p fb1 0 gm_unit_feedback
+Xf1p9 gout1p fb1 0 gm_unit_feedback
+Xf1p10 gout1p fb1 0 gm_unit_feedback
+Xco1p gout1p out1p cap_cmim w=73u l=73u
+Xro1p out1p 0 0 rppd w=0.5u l=19u b=0
+Xrl1p out1p 0 0 rppd w=4u l=3.6u b=0
+Vprobe1 fb1 gin1p dc 0 ac 1
+Iz1 0 gin1p dc 0 ac 0
+
+* n side
+Rs1n in1n 0 50
+Xri1n in1n 0 0 rppd w=0.5u l=19u b=0
+Xci1n in1n gin1n cap_cmim w=105u l=105u
+Xu1n1 vh1 0 gin1n gout1n gm_unit_core
+Xu1n2 vh1 0 gin1n gout1n gm_unit_core
+Xu1n3 vh1 0 gin1n gout1n gm_unit_core
+Xu1n4 vh1 0 gin1n gout1n gm_unit_core
+Xu1n5 vh1 0 gin1n gout1n gm_unit_core
+Xu1n6 vh1 0 gin1n gout1n gm_unit_core
+Xu1n7 vh1 0 gin1n gout1n gm_unit_core
+Xu1n8 vh1 0 gin1n gout1n gm_unit_core
+Xu1n9 vh1 0 gin1n gout1n gm_unit_core
+Xu1n10 vh1 0 gin1n gout1n gm_unit_core
+Xf1n1 gout1n gin1n 0 gm_unit_feedback
+Xf1n2 gout1n gin1n 0 gm_unit_feedback
+Xf1n3 gout1n gin1n 0 gm_unit_feedback
+Xf1n4 gout1n gin1n 0 gm_unit_feedback
+Xf1n5 gout1n gin1n 0 gm_unit_feedback
+Xf1n6 gout1n gin1n 0 gm_unit_feedback
+Xf1n7 gout1n gin1n 0 gm_unit_feedback
+Xf1n8 gout1n gin1n 0 gm_unit_feedback
+Xf1n9 gout1n gin1n 0 gm_unit_feedback
+Xf1n10 gout1n gin1n 0 gm_unit_feedback
+Xco1n gout1n out1n cap_cmim w=73u l=73u
+Xro1n out1n 0 0 rppd w=0.5u l=19u b=0
+Xrl1n out1n 0 0 rppd w=4u l=3.6u b=0
+
+* GM2R, 250 OHM SOURCE, 875 OHM LOAD PER SIDE
+Xh2 vdd 0 vbp vh2 gm2r_header
 Cvh2 vh2 0 1u
-Xrs2 in2 0 0 rppd w=4u l=3.6u b=0
-Xri2 in2 0 0 rppd w=0.5u l=19u b=0
-Xci2 in2 gin2 cap_cmim w=43u l=43u
-Xco2 gout2 out2 cap_cmim w=31u l=31u
-Xro2 out2 0 0 rppd w=0.5u l=68u b=0
-Xrl2 out2 0 0 rppd w=1u l=3.1u b=0
-Xu21 vh2 0 gin2 gout2 gm_unit_core fingers=8
-Xu22 vh2 0 gin2 gout2 gm_unit_core fingers=8
-Xf21 gout2 fb2 0 gm_unit_feedback
-Xf22 gout2 fb2 0 gm_unit_feedback
-Vprobe2 fb2 gin2 dc 0 ac 1
-Iz2 0 gin2 dc 0 ac 0
 
-* GM2N HALF, 250 OHM SOURCE, 875 OHM LOAD
-Xcp3 nd3 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xnd3 nd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xnc3 pd3 nd3 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xpd3 pd3 pd3 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-Xrg3 pd3 gate3 0 rppd w=1u l=19u b=0
-Xcg3 gate3 vdd cap_cmim w=40u l=40u
-Xh31 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh32 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh33 vh3 gate3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-Xh34 vh3 gate3 vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13 as=13.1p ad=13.1p ps=75.24u pd=75.24u
+* p side, probed
+Xrs2p in2p 0 0 rppd w=4u l=3.6u b=0
+Xri2p in2p 0 0 rppd w=0.5u l=19u b=0
+Xci2p in2p gin2p cap_cmim w=43u l=43u
+Xu2p1 vh2 0 gin2p gout2p gm_unit_core fingers=8
+Xu2p2 vh2 0 gin2p gout2p gm_unit_core fingers=8
+Xf2p1 gout2p fb2 0 gm_unit_feedback
+Xf2p2 gout2p fb2 0 gm_unit_feedback
+Xco2p gout2p out2p cap_cmim w=31u l=31u
+Xro2p out2p 0 0 rppd w=0.5u l=68u b=0
+Xrl2p out2p 0 0 rppd w=1u l=3.1u b=0
+Vprobe2 fb2 gin2p dc 0 ac 1
+Iz2 0 gin2p dc 0 ac 0
+
+* n side
+Xrs2n in2n 0 0 rppd w=4u l=3.6u b=0
+Xri2n in2n 0 0 rppd w=0.5u l=19u b=0
+Xci2n in2n gin2n cap_cmim w=43u l=43u
+Xu2n1 vh2 0 gin2n gout2n gm_unit_core fingers=8
+Xu2n2 vh2 0 gin2n gout2n gm_unit_core fingers=8
+Xf2n1 gout2n gin2n 0 gm_unit_feedback
+Xf2n2 gout2n gin2n 0 gm_unit_feedback
+Xco2n gout2n out2n cap_cmim w=31u l=31u
+Xro2n out2n 0 0 rppd w=0.5u l=68u b=0
+Xrl2n out2n 0 0 rppd w=1u l=3.1u b=0
+
+* GM2N, 250 OHM SOURCE, 875 OHM LOAD PER SIDE
+Xh3 vdd 0 vbp vh3 gm2n_header
 Cvh3 vh3 0 1u
-Xrs3 in3 0 0 rppd w=4u l=3.6u b=0
-Xri3 in3 0 0 rppd w=0.5u l=19u b=0
-Xci3 in3 gin3 cap_cmim w=67u l=67u
-Xco3 gout3 out3 cap_cmim w=39u l=39u
-Xro3 out3 0 0 rppd w=0.5u l=68u b=0
-Xrl3 out3 0 0 rppd w=1u l=3.1u b=0
-Xu31 vh3 0 gin3 gout3 gm_unit_core fingers=10
-Xu32 vh3 0 gin3 gout3 gm_unit_core fingers=10
-Xf31 gout3 fb3 0 gm_unit_feedback
-Xf32 gout3 fb3 0 gm_unit_feedback
-Vprobe3 fb3 gin3 dc 0 ac 1
-Iz3 0 gin3 dc 0 ac 0
+
+* p side, probed
+Xrs3p in3p 0 0 rppd w=4u l=3.6u b=0
+Xri3p in3p 0 0 rppd w=0.5u l=19u b=0
+Xci3p in3p gin3p cap_cmim w=67u l=67u
+Xu3p1 vh3 0 gin3p gout3p gm_unit_core fingers=10
+Xu3p2 vh3 0 gin3p gout3p gm_unit_core fingers=10
+Xf3p1 gout3p fb3 0 gm_unit_feedback
+Xf3p2 gout3p fb3 0 gm_unit_feedback
+Xco3p gout3p out3p cap_cmim w=39u l=39u
+Xro3p out3p 0 0 rppd w=0.5u l=68u b=0
+Xrl3p out3p 0 0 rppd w=1u l=3.1u b=0
+Vprobe3 fb3 gin3p dc 0 ac 1
+Iz3 0 gin3p dc 0 ac 0
+
+* n side
+Xrs3n in3n 0 0 rppd w=4u l=3.6u b=0
+Xri3n in3n 0 0 rppd w=0.5u l=19u b=0
+Xci3n in3n gin3n cap_cmim w=67u l=67u
+Xu3n1 vh3 0 gin3n gout3n gm_unit_core fingers=10
+Xu3n2 vh3 0 gin3n gout3n gm_unit_core fingers=10
+Xf3n1 gout3n gin3n 0 gm_unit_feedback
+Xf3n2 gout3n gin3n 0 gm_unit_feedback
+Xco3n gout3n out3n cap_cmim w=39u l=39u
+Xro3n out3n 0 0 rppd w=0.5u l=68u b=0
+Xrl3n out3n 0 0 rppd w=1u l=3.1u b=0
 
 .control
 * Middlebrook double injection: T = (Tv*Ti - 1)/(Tv + Ti + 2)
 ac dec 40 1e6 2e10
-let tv1 = -v(fb1)/v(gin1)
-let tv2 = -v(fb2)/v(gin2)
-let tv3 = -v(fb3)/v(gin3)
+let tv1 = -v(fb1)/v(gin1p)
+let tv2 = -v(fb2)/v(gin2p)
+let tv3 = -v(fb3)/v(gin3p)
 alter @Vprobe1[acmag] = 0
 alter @Vprobe2[acmag] = 0
 alter @Vprobe3[acmag] = 0

@@ -29,7 +29,7 @@ Xcep out_p 0 cap_cmim w=8.2u l=8.2u
 Xcen out_n 0 cap_cmim w=8.2u l=8.2u
 
 .control
-save vdd i(Vdd) vbp vbn vlo xgm1.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
+save vdd i(Vdd) vbp vbn vlo xgm1.xheader.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.xheader.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.xheader.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
 tran 0.2n 1.2u uic
 
 * SETTLING TO 1% OF THE FINAL VALUE
@@ -38,7 +38,7 @@ tran 0.2n 1.2u uic
 let t_end = time[length(time) - 1]
 let ramp_end = 100n
 let worst = 0
-foreach node vbp vbn vlo xgm1.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
+foreach node vbp vbn vlo xgm1.xheader.gate xgm1.vdd_h xgm1.gin_p xgm1.gout_p xgm1.gout_n xgm2n.xheader.gate xgm2n.vdd_h xgm2n.gout_p xgm2n.gout_n xgm2r.xheader.gate xgm2r.vdd_h xgm2r.gout_p xgm2r.gout_n xdda.xcore.tbias xdda.cm out_p out_n
   let x = v($node)
   let n = length(x)
   let final = x[n - 1]

@@ -1,4 +1,4 @@
-.subckt gm1 vdd vss vbp in_p in_n out_p out_n
+.subckt gm1_header vdd vss vbp vdd_h
 
 * HEADER BIAS
 * The header and its diode run at a sixteenth of the vbp current density, so that the header's triode
@@ -17,6 +17,13 @@ Xcg gate vdd cap_cmim w=40u l=40u  ; about 2.4 pF beside the header's own gate c
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=9200u l=0.5u ng=1840 as=1754p ad=1748p ps=9948u pd=9899.2u  ; 5.75 mA, 575 uA for each pair of units; four times the first width lifts gm1 0.44 dB at slow_cold
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap                            ; the header is in triode at ss and 1.08 V, so this carries the 50 MHz rejection
+
+.ends gm1_header
+
+.subckt gm1 vdd vss vbp in_p in_n out_p out_n
+
+* HEADER
+Xheader vdd vss vbp vdd_h gm1_header
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=105u l=105u  ; 16.5 pF, large beside the gates and Miller capacitance of ten units
@@ -52,7 +59,7 @@ Xro_n out_n vss vss rppd w=0.5u l=19u b=0
 
 .ends gm1
 
-.subckt gm2r vdd vss vbp in_p in_n out_p out_n
+.subckt gm2r_header vdd vss vbp vdd_h
 
 * HEADER BIAS
 * The header and its diode run at a sixteenth of the vbp current density, as in gm1: the inverters leave
@@ -69,6 +76,13 @@ Xcg gate vdd cap_cmim w=40u l=40u
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=1070u l=0.5u ng=214 as=209.3p ad=203.3p ps=1193.72u pd=1151.32u  ; 0.67 mA, the density of the 12-finger units kept for 32 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap fingers=1338               ; 0.35 nF, a third of the first 1 nF as the header; with 1 nF the supply took 1.2 us to charge
+
+.ends gm2r_header
+
+.subckt gm2r vdd vss vbp in_p in_n out_p out_n
+
+* HEADER
+Xheader vdd vss vbp vdd_h gm2r_header
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=43u l=43u  ; 2.8 pF, the first 2.1 pF for each 12 fingers
@@ -88,7 +102,7 @@ Xro_n out_n vss vss rppd w=0.5u l=68u b=0
 
 .ends gm2r
 
-.subckt gm2n vdd vss vbp in_p in_n out_p out_n
+.subckt gm2n_header vdd vss vbp vdd_h
 
 * HEADER BIAS
 * The header and its diode run at a sixteenth of the vbp current density, as in gm1: the inverters leave
@@ -105,6 +119,13 @@ Xcg gate vdd cap_cmim w=40u l=40u
 Xh vdd_h gate vdd vdd sg13_lv_pmos w=1330u l=0.5u ng=266 as=258.7p ad=252.7p ps=1473.48u pd=1431.08u  ; 0.83 mA, the density of the 12-finger units kept for 40 fingers
 Xch vdd_h vss cap_cmim w=30u l=30u                        ; differential ground at RF
 Xdecap vdd_h vss supply_decap fingers=1108               ; 0.29 nF, in proportion to the header as in gm2r
+
+.ends gm2n_header
+
+.subckt gm2n vdd vss vbp in_p in_n out_p out_n
+
+* HEADER
+Xheader vdd vss vbp vdd_h gm2n_header
 
 * P SIDE
 Xci_p in_p gin_p cap_cmim w=67u l=67u  ; 6.7 pF, about 4 pF for each 12 fingers, since 2 pF left the gate divider lossy
