@@ -642,9 +642,34 @@ headers, coupling capacitors and output bias resistors scaled alike.
   moved to the common-mode sense node raised the CMFB phase margin to 85.6 / 68.7 / 108.2 degrees at
   typical / slow_cold / fast_hot (dda_loop, outside CI), because the sense node then holds the dominant
   pole. With 8.8 to 21 dB of loop gain this loop is a poor target for a planted fault.
-- **gm1's loop is rebuilt in its bench.** gm_loop copies the gm1 header into the deck and takes only
-  gm_unit and bias from spice/, so a slip in gm1's part of the transconductor groups never reaches the
-  transconductor_stability row.
+- **The loop bench copied stale headers.** gm_loop rebuilt half of each group's header in the deck,
+  and the copies had drifted from spice/transconductors.spice. gm1 had a 1000 um header on a 20 um
+  diode where the product has 9200 um on 80 um. gm2r and gm2n kept the 20 um diode from when the
+  headers ran at a quarter of the vbp current density. At typical the bench's headers dropped 204, 51
+  and 51 mV (gm1, gm2r, gm2n) against 170, 195 and 196 mV in the product, and a slip in a product
+  header never reached transconductor_stability. Each group's header (local mirror, gate filter,
+  header PMOS, RF capacitor and supply_decap) is now a subcircuit of its own (gm1_header, gm2r_header,
+  gm2n_header), and gm_loop places it with both sides' units, so the header carries the whole group's
+  current (commit a50ba7b). The product netlist is electrically unchanged. gm_gain gives the same
+  figures, and at typical startup reads 552.64 ns and power 14.67 mW, as in R-10. Phase margins in
+  degrees, before and after (gm_loop, outside CI):
+
+  | Group | typical | slow_cold | fast_hot |
+  |---|---|---|---|
+  | gm1 | 76.8 / 78.2 | 70.6 / 71.9 | 80.1 / 81.3 |
+  | gm2r | 73.2 / 67.8 | 64.1 / 62.2 | 78.2 / 70.9 |
+  | gm2n | 79.4 / 73.9 | 69.5 / 67.3 | 84.4 / 77.1 |
+
+  The worst is now gm2r at slow_cold, 62.2 degrees. Its crossing at typical fell from 42.2 to
+  37.6 MHz, with its units about 0.14 V lower on vdd_h than in the old bench.
+- **Ideal ground on vdd_h in the loop bench.** Only the p side is probed, and the n side does not
+  cancel its supply current as it does in the differential mode. We keep the 1 uF ideal capacitor on
+  vdd_h for that reason. Without it the low-frequency loop gain fell 1.2 to 1.4 dB and the margins read
+  0.7 to 1.8 degrees higher at typical.
+- **Fault patch after the header split.** gm1_decap_on_gate.patch was regenerated against the new
+  file. On a copy it reads 1100 ns (not settled) at typical against 552.64 ns clean. Note that
+  `git apply` run in a copy under build/ of a worktree skips the file without an error, because git
+  takes the paths from the enclosing repository. We apply it with `patch -p1`, as signoff does.
 - **Faults check alone.** `signoff run --only faults` takes the clean figures from a spec check of the
   same run, so on its own it first runs every row on a clean copy (the whole bench and the supply
   samples at -j 8). The fault was checked instead by applying its patch to a copy under build/ and
