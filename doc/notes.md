@@ -551,6 +551,16 @@ headers, coupling capacitors and output bias resistors scaled alike.
   decision, over the 14.26 mV down decision). The holds are now 2 pF. The comparator_kick bench at
   slow_cold then reads a held-difference move of 3.1% of a step and hold A 2.1% (nominal, outside CI).
 
+- **A shallow null at ff, 1.32 V, -40 C (open).** The whole bench there (make crossings-whole on commit
+  60aa5c3, outside CI) left code 20, the least of the residues that the holds took (-5.81 dB against
+  -5.65 dB at 19), but read only 25.36 dB of rejection. The residues move by 0.4 dB over codes 19 to 21,
+  so no code gives a deep null: the phase of V_n against V_r at the best code is 2.57 degrees there
+  (branch bench on a4ab840), and a phase error of that size alone limits the null to about 27 dB under
+  the notch path. The phase trim is a fixed capacitor, centred between slow_cold and fast_hot, and the
+  spread over the corners and crossings (-0.80 to 2.57 degrees) is more than one fixed value can hold
+  within 1.5 degrees. The logic itself does the right thing there, with a decision of 8.9 mV. A
+  corner-tracking phase trim changes the plan and needs its review first, so the case is listed.
+
 ## Benches
 
 - **CI over its unit budget (R18).** R-8 took 41.7 power-bench units: the whole bench 7.7 / 9.5 / 7.8
