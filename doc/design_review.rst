@@ -260,7 +260,7 @@ The circuit after the calibration and gain rounds was read at review with a clea
 at slow_cold and fast_hot and at two crossings, and a short Magic script that took a MOS, a MIM array and
 an rppd through signoff's DRC, LVS and extraction. Its findings R21 to R30 are kept here. R24 to R27 and
 R30 belong to the drawn core, the model and the noise estimate, which are not built yet, so they carry
-their planned test only. Run R-10 is the clean-clone signoff run of the README.
+their planned test only. Run R-11 is the clean-clone signoff run of the README, and R-10 the one before it.
 
 .. list-table::
    :header-rows: 1
@@ -275,15 +275,15 @@ their planned test only. Run R-10 is the clean-clone signoff run of the README.
    * - R21
      - Under mismatch at slow_cold the last decision followed the detector's drift, not the residue: in two draws the logic stayed one code above the best, on decisions of -1.96 and +0.85 mV.
      - serious
-     - The slow nodes were found in a chain run at slow_cold: the LO gate bias vlo (46 ns, now 27 ns with a divider of half the resistance), the notch tank after a code step (35 ns in magnitude, 45 to 55 ns in phase) and the rectifier with its tracking holds (22 to 30 ns). Bias nodes moved under 0.01 mV. The whole bench's build of the search now waits 12 cycles after the preset, so hold A closes settled. The tank and detector constants are not cut.
+     - The slow nodes were found in a chain run at slow_cold: the LO gate bias vlo (46 ns, now 27 ns with a divider of half the resistance), the notch tank after a code step (35 ns in magnitude, 45 to 55 ns in phase) and the rectifier with its tracking holds (22 to 30 ns). Bias nodes moved under 0.01 mV. The whole bench's build of the search now waits 12 cycles after the preset, so hold A closes settled. The tank's constant sets the notch's own bandwidth and is not cut; the estimate codes now settle for six of it. The holds are 2 pF, so the swap edges move the held difference by about 3% of itself instead of 6 to 7%.
      - make mismatch (the whole bench with 4 fixed-seed draws at slow_cold and fast_hot, review/mismatch.toml, outside CI); the holds read from the whole bench's waveforms
-     - make mismatch on commit db224e6 (outside CI), slow_cold, four draws: final code 17 / 16 / 15 / 15, each the lowest of the three fitted residues (-36.32 against -25.71 and -22.08 dB; -25.93 against -24.54 and -19.87; -25.58 against -22.48 and -20.60; -25.87 against -20.47 and -22.67), first and down decisions -22.14 and 9.64 / -33.11 and 19.93 / -22.28 and 10.58 / -17.79 and 3.36 mV, rejection 53.61 / 42.19 / 41.26 / 42.05 dB. In draw 1 the LO beats stood 2.43 dB over the deeply nulled residue at the squarer. The four fast_hot draws were stopped for time and have not been run on this commit (on the commit before the pilot change, at -21 dBm, all five fast_hot runs left the estimated best code). Nominal slow_cold in R-10: preset 17, final 16, estimate 15.61, rejection 42.07 dB.
+     - make mismatch on commit 60aa5c3 (outside CI; 2 pF holds, estimate codes settled for six notch-tank time constants). Every draw left the least of the residues that the holds took, which is also the least of the fitted residues at the final code and its neighbours. slow_cold, draws 1 to 4: final 17 / 16 / 15 / 15 from presets 18 / 17 / 16 / 16; fitted residues at final - 1, final, final + 1 of -25.86, -37.23, -22.32 / -24.45, -25.93, -20.05 / -22.15, -24.99, -20.59 / -20.35, -25.39, -22.66 dB; first and down decisions -22.32 and 9.62 / -32.57 and 19.80 / -21.90 and 11.09 / -16.16 and 4.32 mV; rejection 53.32 / 42.31 / 41.38 / 42.12 dB. fast_hot, draws 1 to 4: final 21 / 20 / 19 / 19 from presets 20 / 19 / 18 / 18; fitted residues -12.35, -12.98, -12.39 / -14.14, -14.97, -13.88 / -14.92, -16.27, -15.11 / -14.72, -16.76, -16.06 dB; decisions 45.92 / 61.60 / 61.84 / 81.37 mV; rejection 30.31 / 32.42 / 33.41 / 33.96 dB. Nominal in the same run: slow_cold final 16, rejection 42.04 dB; fast_hot final 20, 33.12 dB. In slow_cold draw 1 the LO beats stand 3.0 dB over the deeply nulled residue at the squarer, and in draw 4 the down decision of 4.32 mV is under three offset sigmas and the hold moves reach 0.115 of it. In the whole bench at slow_cold the holds move at most 0.041 mV in the last cycle before they close, against decisions of 14.8 and 26.1 mV.
    * - R22
      - The null is thin at ff, 1.32 V, -40 C (31.7 dB), and the LO beats sat 2.25 dB under the residue at fs, 1.08 V, -40 C.
      - minor
      - make crossings runs each block's shortest bench at the seven crossings (review/crossings.toml adds the skew and passive corners), and make crossings-whole the whole bench at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C.
      - make crossings, make crossings-whole (outside CI)
-     - make crossings on commit 882672f, before the rescale (outside CI): every row met at the seven crossings, startup at most 728 ns, loop margins at least 70.3 degrees, the detector's one-step margin 5.9 mV at ss, 1.08 V, 85 C and 6.6 mV at ff, 1.08 V, 85 C, and the amplifier 3.71 dB at ff, 1.08 V, 85 C against 6.20 dB at typical. The whole bench at the two crossings on the rescaled core with the -21 dBm pilot lost an estimate load at ss, 1.08 V, 85 C and read 20.68 dB at ff, 1.32 V, -40 C (unmet); neither has been run with the -25 dBm pilot (pending as corners).
+     - make crossings on commit 60aa5c3, on the rescaled core with 2 pF holds and the loop bench on the product's headers (outside CI): every row met at the seven crossings, startup at most 651.2 ns (fs, 1.08 V, -40 C), transconductor loop margin at least 60.6 degrees (gm2r, slow_cold_bcs), CMFB margin at least 70.8 degrees, the detector's one-step margin 5.9 mV at ss, 1.08 V, 85 C (under the 6.0 mV of three offset sigmas) and 6.7 mV or more elsewhere, and the amplifier 3.71 dB at ff, 1.08 V, 85 C. make crossings-branch on the same commit: the phase of V_n against V_r at the best code runs from -2.53 degrees (slow_cold_bcs) to 3.25 degrees (fast_hot_wcs), so the branch null at the best code is 24.9 to 45.8 dB, with span 1.534 to 1.608 and largest step 1.69 to 1.95%. make crossings-whole with the -25 dBm pilot on the same commit: at ss, 1.08 V, 85 C gain 14.47 dB, rejection 34.11 dB, final code 16, the least of the held residues (met); at ff, 1.32 V, -40 C gain 19.56 dB, final code 20, the least of the held residues, but rejection 25.36 dB (unmet, listed in pending as corners: the residues move only 0.4 dB over codes 19 to 21 because of the 2.6 degree phase error there).
    * - R23
      - The notch core held 505,300 um2 of MIM against the 174,800 um2 that the kit's DRC deck allows a layout (MIM.gR).
      - fatal
@@ -301,7 +301,7 @@ their planned test only. Run R-10 is the clean-clone signoff run of the README.
      - serious
      - Per draw only what mismatch moves; an agreement run as short as the power bench; faults on short rows.
      - make cpu-rate on each new bench; a timed clean-clone run with the faults
-     - The one planted fault so far reruns the startup row, about 16 CPU s a corner. The model's benches are not built.
+     - The one planted fault so far reruns the startup row, about 16 CPU s a corner. Run R-11 on two cores: 78.3 minutes, 148.7 CPU minutes, 41.1 units of its 217 s power bench, the whole bench 8.6 / 11.7 / 8.2 units (over the 40, 7 and 9 allowed; pending as ci_time). The model's benches are not built.
    * - R26
      - A model that took V_n / V_r from a transistor run of both branches would judge the null against itself.
      - serious
@@ -319,13 +319,13 @@ their planned test only. Run R-10 is the clean-clone signoff run of the README.
      - serious
      - The fixed part at nout measured 2.6 + j2.3 mS (34 and 30 LSB), more than the plan's estimate, so the LSB is 22 kohm (0.5 um by 42.8 um rppd, longer because 0.5 um is the narrowest) with about 12 fF across each LSB, which gives every leg the fixed part's 41 degrees. The small bits carry 1 to 8% extra capacitance, since an open leg still couples. The replica's legs are held at code 11, and a 660 ohm rppd on each rout brings its fixed part from 73 to about 40 degrees.
      - branch bench at the three corners and at ff, 1.32 V, -40 C (make review-blocks, outside CI)
-     - Branch bench on commit a4ab840 (outside CI): phase at codes 8 / 16 / 24 / best 0.35 / 0.97 / 1.47 / 1.05 degrees at typical, -0.89 / -0.80 / -0.69 / -0.80 at slow_cold, -0.86 / 0.46 / 1.505 / 0.89 at fast_hot and 1.43 / 2.29 / 2.95 / 2.57 at ff, 1.32 V, -40 C; best code 17 / 16 / 19 / 19; span 1.566 / 1.622 / 1.541 / 1.596; largest step 1.82 / 2.004 / 1.72 / 1.91%; |H850(900)| at code 31 15.73 / 16.20 / 15.60 / 15.06 dB under the centre. Unmet at fast_hot (span, phase at 24), slow_cold (step) and ff, 1.32 V, -40 C (phase), after three trim loads (design notes); pending as replica_phase.
+     - Branch bench on commit a4ab840 (outside CI): phase at codes 8 / 16 / 24 / best 0.35 / 0.97 / 1.47 / 1.05 degrees at typical, -0.89 / -0.80 / -0.69 / -0.80 at slow_cold, -0.86 / 0.46 / 1.505 / 0.89 at fast_hot and 1.43 / 2.29 / 2.95 / 2.57 at ff, 1.32 V, -40 C; best code 17 / 16 / 19 / 19; span 1.566 / 1.622 / 1.541 / 1.596; largest step 1.82 / 2.004 / 1.72 / 1.91%; |H850(900)| at code 31 15.73 / 16.20 / 15.60 / 15.06 dB under the centre. Unmet at fast_hot (span, phase at 24), slow_cold (step) and ff, 1.32 V, -40 C (phase), after three trim loads (design notes); pending as replica_phase. make crossings-branch on commit 60aa5c3 (outside CI) puts the phase at the best code between -2.53 degrees (ss, 1.08 V, -40 C, bcs passives) and 3.25 degrees (ff, 1.32 V, 85 C, wcs passives), with the branch null at the best code down to 24.9 dB there.
    * - R29
      - The amplifier's Miller-loaded input loads the rescaled reference branch, and gm1 cannot make up the 1.8 to 2.1 dB.
      - serious
      - gm2r scaled by 3.0 and gm2n by 3.6 (two units of 8 and of 10 fingers a side), so that tank B's node drives fewer gates. The current freed is not spent.
      - supply bench without the pilot at slow_cold and at ss, 1.08 V, 85 C; whole.gain_db
-     - Supply bench without the pilot (outside CI): 19.08 / 16.07 / 17.70 dB at typical / slow_cold / fast_hot and 14.57 dB at ss, 1.08 V, 85 C. whole.gain_db in R-10 with the -25 dBm pilot: 18.66 / 15.89 / 17.38 dB (met, over the 13 dB target at slow_cold). Power 14.67 mW at typical in R-10. The whole bench at ss, 1.08 V, 85 C has given no figure on the rescaled core.
+     - Supply bench without the pilot (outside CI): 19.08 / 16.07 / 17.70 dB at typical / slow_cold / fast_hot and 14.57 dB at ss, 1.08 V, 85 C. whole.gain_db in R-10 with the -25 dBm pilot: 18.66 / 15.89 / 17.38 dB (met, over the 13 dB target at slow_cold). Power 14.67 mW at typical in R-10. The whole bench at ss, 1.08 V, 85 C (make crossings-whole on commit 60aa5c3, outside CI) reads 14.47 dB with the pilot (met). R-11 repeats R-10's gain figures.
    * - R30
      - Each rescaled branch's noise referred to V_bp rises about 3.5 times.
      - minor

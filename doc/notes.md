@@ -581,6 +581,14 @@ headers, coupling capacitors and output bias resistors scaled alike.
   1030 ns in R-8, with every row that R-8 met still met. Run R-9 (clean clone of 9a67a15) then took 34.2 units
   in all, the whole bench 6.4 / 9.2 / 6.4: slow_cold, which runs the down trial and keeps its 260 ns
   warm-up, is still 2% over its 9 units (open).
+- **Over the unit budget again (open).** Run R-11 (clean clone of a8cb679, two cores) took 148.7 CPU
+  minutes, 41.1 units of its 217 s power bench, and 78.3 minutes of wall time. The whole bench took
+  8.6 / 11.7 / 8.2 units at typical / slow_cold / fast_hot (1871 / 2534 / 1781 CPU s), 69% of the run,
+  at about 1.7 CPU s per simulated ns. Its simulated time grew by the estimate codes' longer settle
+  (about 140 ns) and by the 12-cycle wait after the preset (71 ns), which both fix wrong calibrations,
+  so neither is cut back. A run on a 2-core machine 2.4 times slower than this one would take about
+  188 minutes. The per-ns cost comes from the whole chain with the XSPICE bridges, so the next cut has to
+  shorten what the bench simulates with the logic in place.
 - **Estimate window at the end of a short warm-up.** To save the whole bench a code's settle, the first
   estimate window was moved to the end of the warm-up at the reset code 16. At typical and fast_hot the
   estimate barely moved (17.21 and 17.81 against R-6's 17.18 and 17.73, on the chosen circuit). At
