@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
 .PHONY: all deps cosim test whole cpu-rate mim-area mismatch review review-blocks review-r5 review-r7 \
-	review-phase desense crossings crossings-branch crossings-whole clean
+	review-phase desense crossings crossings-branch crossings-whole layout clean
 
 all: cosim
 
@@ -116,6 +116,20 @@ crossing-branch-%:
 
 crossing-whole-%:
 	$(call crossing_run,$*,whole,whole)
+
+# NOTCH CORE LAYOUT
+# Magic draws the core from the kit's generators, and EXTBlock over each rppd is added to the GDS
+# afterwards, since Magic writes none.
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_OUT := build/layout
+
+layout:
+	mkdir -p $(LAYOUT_OUT)
+	rm -f $(LAYOUT_OUT)/notch_core.gds
+	LAYOUT_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/notch_core.tcl > $(LAYOUT_OUT)/magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_OUT)/notch_core.gds
 
 clean:
 	rm -rf build
