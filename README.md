@@ -157,6 +157,7 @@ The figures below are from `signoff run signoff/notch_core.toml` on the GDS of `
 | Wiring capacitance, total | 2,776 fF | |
 | Wiring capacitance at nout_p / nout_n | 71.8 / 71.3 fF | |
 | Wiring capacitance at rout_p / rout_n | 61.2 / 60.0 fF | |
+| Selectivity at code 31, typical / slow_cold / fast_hot | 16.73 / 17.13 / 16.49 dB | 16.89 / 17.20 / 16.66 dB |
 
 nout carries 10.7 fF (p) and 11.3 fF (n) more than rout, about 0.65 degrees of V_n. Most of it couples
 to the path nodes through the columns of the three tank switches that the replica has only as
@@ -164,11 +165,16 @@ dummies of a sixteenth of the size. The extraction gives each rppd one floating 
 (a Magic artefact, with 2 to 36 fF to vss), which signoff holds with a 1e15 ohm resistor. The
 guard rings of the gate-bias resistors reach vss only through the substrate.
 
+The notch_tank bench reads the selectivity as the tank's gain from the bandpass node to nout at
+850 MHz over its gain at 900 MHz, with both tones applied at once, the trim at code 31 and the core
+between the product's gm2n, gm2r and amplifier.
+
 ### Planted faults
 
 `tests/faults/` holds the patches that the faults check of `signoff run` applies to a copy of the
 project. `gm1_decap_on_gate.patch` places gm1's supply decoupling on its header gate, and the startup
-row must fail.
+row must fail. `open_trim_leg.patch` leaves out the via that joins the switch drain of the MSB leg in the
+notch tank's p-side trim load, and LVS of `signoff/notch_core.toml` must fail.
 
 ## Tree
 

@@ -648,6 +648,23 @@ headers, coupling capacitors and output bias resistors scaled alike.
   (final 17, estimate 17.14 against 17.13) and gain within 0.01 dB (12.46 dB). Its rejection read 39.87 dB against 40.79 dB, which
   fails our 0.1 dB rule for relaxing the step, so the bench stays at 10 ps. The step is not what makes
   the bench slow.
+- **Stand-ins around the notch core.** The first notch_tank bench drove nin from a Norton stand-in
+  for gm2n (its units' output resistance and capacitance at 850 MHz, per corner, behind the product's
+  coupling capacitor and bias resistor) and loaded nout and rout with RC stand-ins of the amplifier's
+  input. On the schematic it read 16.25 / 17.83 / 15.24 dB of selectivity at typical / slow_cold /
+  fast_hot, against 16.89 / 17.20 / 16.66 dB with the product's gm2n, gm2r and amplifier. At fast_hot
+  the product's transconductors alone recovered 0.88 dB and its amplifier alone 0.41 dB. The stand-ins
+  hold only near 850 MHz: gm2n's output conductance at typical rises from about 0.8 mS there to about
+  1.4 mS at 2.55 GHz, and the amplifier's input conductance depends on what drives its other input.
+  The bench now places the product's cells, which costs about 20 CPU s more a corner.
+- **Notch tank bench over its budget.** Its first run on the extracted core took 225 CPU s at typical
+  (280 ns, 10 ps maximum step, gear), more than the power bench. signoff also simulates the kit's
+  inverters of the LO drive from their extraction, 32 devices each, and a run with the kit's
+  schematic inverters in their place took 42% less CPU time. The bench now settles for seven of each
+  corner's notch-tank time constants before one 20 ns window, steps at most 40 ps and integrates with
+  the trapezoidal rule. On the extracted core it then took 104 / 145 / 82 CPU s at typical / slow_cold /
+  fast_hot, while other simulations shared the machine and the power bench took 290 CPU s at typical
+  (0.36 / 0.50 / 0.28 units).
 
 ## Planted faults and crossings
 
