@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mounch.toml
 
 .PHONY: all deps cosim test whole cpu-rate mim-area mismatch review review-blocks review-r5 review-r7 \
-	review-phase desense crossings crossings-branch crossings-whole layout clean
+	review-phase desense crossings crossings-branch crossings-whole layout layout-picture clean
 
 all: cosim
 
@@ -130,6 +130,10 @@ layout:
 	LAYOUT_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/notch_core.tcl > $(LAYOUT_OUT)/magic.log 2>&1 </dev/null
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_OUT)/notch_core.gds
+
+# The layout picture in doc/, drawn from the GDS that make layout writes
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/notch_core.gds doc/notch_core_layout.png
 
 clean:
 	rm -rf build
