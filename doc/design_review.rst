@@ -295,7 +295,7 @@ their planned test only. Run R-11 is the clean-clone signoff run of the README, 
      - serious
      - Trim leg MOS with at most four fingers and one rppd a leg, on the schematic too. Units counted against the schematic power bench.
      - make cpu-rate with the device count on both netlists
-     - The rescaled schematic has at most four fingers on every trim and replica leg MOS and one rppd a leg. The layout and the extracted count are not built.
+     - The rescaled schematic has at most four fingers on every trim and replica leg MOS and one rppd a leg. The drawn core (make layout, commit 4434490) extracts to 104 MOS fingers (the schematic's 56 devices hold the same 104), 190 MIM units (38 schematic capacitors) and 30 rppd. The power bench on the extracted core reads the same 14.67 mW at typical (outside CI); its CPU time on a quiet machine and make cpu-rate on both netlists are not built.
    * - R25
      - The remaining benches would take about 69 units against 55.
      - serious
@@ -313,7 +313,7 @@ their planned test only. Run R-11 is the clean-clone signoff run of the README, 
      - minor
      - Plant an open trim leg or one MSB unit left off.
      - signoff run signoff/notch_core.toml shows LVS turning from pass to fail
-     - Not built.
+     - Built: the fault open_trim_leg leaves out the via that joins the MSB leg's switch drain in the tank's p-side trim load, and LVS of signoff/notch_core.toml fails on it (59 nets against 58) while the clean core matches (commit 894dfa1, outside CI).
    * - R28
      - Scaled by 3.5 with narrow legs the trim drifts 6.6 degrees over codes 8 to 24 and spans 1.44.
      - serious
