@@ -684,6 +684,12 @@ headers, coupling capacitors and output bias resistors scaled alike.
   fast_hot, while other simulations shared the machine and the power bench took 290 CPU s at typical
   (0.36 / 0.50 / 0.28 units).
 
+- **The branch bench does not run on the extracted core yet (open).** A configuration that gives
+  notch_core its layout (outside CI) runs the power bench on the extracted core, at the same 14.67 mW at
+  typical, but the branch bench stops with "unknown subckt trim_load": it builds its own trim legs from
+  the trim_load subcircuit, which the flat extracted netlist no longer holds. The bench needs its legs
+  from the schematic file apart from the core before signoff/mounch.toml can take the layout.
+
 ## Planted faults and crossings
 
 - **Faults that the start-up row does not see.** gm1's header gate capacitor returned to vss or to
@@ -730,8 +736,3 @@ headers, coupling capacitors and output bias resistors scaled alike.
 - **Figures past thirty.** `signoff sim` lists at most 30 figures of a bench, and the detector bench
   prints 57, so the crossing table reads the rest from the bench's own logs and fails when their number
   differs from the count that signoff sim gives.
-- **The branch bench does not run on the extracted core yet (open).** A configuration that gives
-  notch_core its layout (outside CI) runs the power bench on the extracted core, at the same 14.67 mW at
-  typical, but the branch bench stops with "unknown subckt trim_load": it builds its own trim legs from
-  the trim_load subcircuit, which the flat extracted netlist no longer holds. The bench needs its legs
-  from the schematic file apart from the core before signoff/mounch.toml can take the layout.
