@@ -179,6 +179,7 @@ Xcha hold_a vss cap_cmim w=36.5u l=36.5u                     ; 2 pF: each swap e
 *                                                              which moved the held difference 6 to 7% of itself at 1 pF (R-10); kT/C 45 uV
 
 * HOLD B
+* A copy of hold A, so that pedestals and swap-edge sharing cancel in the difference
 Xrb rect rb vss rppd w=0.5u l=9u b=0
 Xsbn rb sample_b hold_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsbp rb sample_b_b hold_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
