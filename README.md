@@ -4,7 +4,8 @@ Mounch is a receive-band filter IP for an FDD transceiver on IHP SG13G2. It sits
 passes a channel at 900 MHz through a differential 4-path bandpass. A feedforward notch cancels the
 transmitter 50 MHz below: a series 4-path tank clocked at 850 MHz takes the bandpass output, and a
 scaled copy is subtracted from a matched reference branch, so the response is the bandpass times
-(1 - k H850). A start-up calibration trims k with a 5-bit load.
+(1 - k H850). A start-up calibration trims k with a 5-bit load. The code is held after start-up and is
+not tracked, so the calibration must run again after the supply or the temperature moves.
 
 ```
                  lo900[0:3]                                   lo850[0:3]
@@ -34,7 +35,7 @@ figures are typical / slow_cold / fast_hot.
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Passband gain at 900 MHz, notch active, -25 dBm pilot on | at least 12 dB | 18.66 dB | 15.89 dB | 17.38 dB | whole |
-| Rejection at 850 MHz after calibration | at least 30 dB | 33.29 dB | 42.04 dB | 33.12 dB | whole |
+| Rejection at 850 MHz after calibration, schematic core (on the extracted core it fails at slow_cold with rail-to-rail 25% LO phases) | at least 30 dB | 33.29 dB | 42.04 dB | 33.12 dB | whole |
 | Preset / final code | (for reference) | 16 / 17 | 17 / 16 | 19 / 20 | whole |
 | Calibration leaves the preset for the least held residue | 1 | 1 | 1 | 1 | whole |
 | First decision, hold A less hold B | (for reference) | 39.48 mV | -26.05 mV | 37.45 mV | whole |
@@ -54,6 +55,13 @@ figures are typical / slow_cold / fast_hot.
 | Model against transistors | within 3 dB | not built | | | |
 | Noise figure estimate (stretch) | at most 6 dB | not built | | | |
 | Logic slack and routing | no negative slack, no violation | not built | | | |
+
+Gains and input levels are referred to the available differential voltage (half the EMF) of a 100 ohm
+differential source, 50 ohm a side. Every figure assumes the benches' LO drive, in which ideal 25%
+pulses with 20 ps edges each drive four sg13g2_inv_16 in parallel on the IP's supply. The notch's phase
+follows the LO's swing and duty, so on the extracted notch core the rejection row fails at slow_cold
+with rail-to-rail 25% phases and with one sg13g2_inv_4 and one sg13g2_inv_16 a phase (`signoff/pending`,
+layout).
 
 `doc/results.csv` has every corner and sample. The planted fault gm1_decap_on_gate was caught in R-11.
 
@@ -170,9 +178,13 @@ counts and wiring capacitances come from the extraction of the same GDS on commi
 | Selectivity at code 31, typical / slow_cold / fast_hot | 16.73 / 17.13 / 16.49 dB | 16.89 / 17.20 / 16.66 dB |
 
 nout carries 10.7 fF (p) and 11.3 fF (n) more than rout, about 0.65 degrees of V_n. Most of it couples
-to the path nodes through the columns of the three tank switches that the replica has only as
-dummies of a sixteenth of the size. The extraction gives each rppd one floating node under its body
-(a Magic artefact, with 2 to 36 fF to vss), which signoff holds with a 1e15 ohm resistor. The
+to the path nodes through the columns of the three tank switches that the replica has only as dummies of
+a sixteenth of the size. The extracted core moves the phase by more than that wiring. In the whole IP at
+slow_cold, with the benches' LO drive and the code held (commit 5b0d1dc, outside CI), V_n lags V_r by
+1.95 degrees at the best code, about a degree more than the 0.80 degrees of the schematic branch bench
+(commit a4ab840). The tank's ac-coupled switches also follow the LO's swing, where the replica's static
+switches, gated at vdd, do not (design notes). The extraction gives each rppd one floating node under
+its body (a Magic artefact, with 2 to 36 fF to vss), which signoff holds with a 1e15 ohm resistor. The
 guard rings of the gate-bias resistors reach vss only through the substrate.
 
 The notch_tank bench reads the selectivity as the tank's gain from the bandpass node to nout at

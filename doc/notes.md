@@ -736,3 +736,38 @@ headers, coupling capacitors and output bias resistors scaled alike.
 - **Figures past thirty.** `signoff sim` lists at most 30 figures of a bench, and the detector bench
   prints 57, so the crossing table reads the rest from the bench's own logs and fails when their number
   differs from the count that signoff sim gives.
+
+## Notch core extracted
+
+The runs below hold the whole IP with the notch core's extracted netlist (Magic, capacitance only, from
+the GDS of `make layout`, as signoff/notch_core.toml extracts it) and every other block as schematic
+transistors, on commit 5b0d1dc, outside CI. Tones of -25 dBm at 850 and 900 MHz come from 50 ohm a side,
+the output drives the LNA load of chip_drive (250 fF a side, 5 kohm differential), the logic pins are
+idle and the trim code is held at each code by fixed levels. The rejection is read over the last 20 ns,
+after eight notch-tank time constants, where the 850 MHz output still moves by at most 1.3% a period.
+
+- **Rejection at slow_cold follows the LO drive (open).** At slow_cold (ss, 1.08 V, -40 C, wcs
+  passives) three drives of 25% phases give:
+
+  | LO drive | Codes run | Best rejection | V_n against V_r there |
+  |---|---|---|---|
+  | The benches' drive, ideal 20 ps pulses into four sg13g2_inv_16 a phase (pins swing -0.18 to 1.28 V) | 13 to 25 | 31.6 dB (code 19) | -1.95 degrees |
+  | Exact 25% phases on the pins, 0 V to vdd, 40 ps edges | 13 to 21 | 27.6 dB (code 19) | -3.22 degrees |
+  | One sg13g2_inv_4, then one sg13g2_inv_16 a phase (26.5% duty at the pins) | 12 to 24 | 19.6 dB (code 23) | -6.9 degrees |
+
+  The Mounch specification asks for 25% phases with real edges, and the rail-to-rail phases are such
+  phases, so on the drawn core the rejection row fails at slow_cold. It holds there only with our own
+  drive, whose Miller overshoot takes the pins beyond both rails. The null is set by the phase of V_n
+  against V_r, which no gain trim can reach, and 30 dB needs it within about 2 degrees here. The
+  extracted core adds about a degree to the -0.80 degrees of the schematic branch bench at slow_cold,
+  more than the 0.65 degrees of nout's extra wiring. The tank's switches are ac-coupled and follow the
+  LO's swing, while the replica's static switches, gated at vdd, do not. typical and fast_hot hold the
+  row on the extracted core (42.9 and 39.2 dB with the sg13g2_inv_4 and sg13g2_inv_16 drive). Our
+  benches missed this because signoff/mounch.toml still simulates the schematic core, always with the
+  overshooting drive. No fix is built. A gain trim cannot reach the phase, so the fix lies in the
+  replica or in a phase trim, which changes the plan and needs its review first.
+- **Shallow null at ff, 1.32 V, 85 C with wcs passives (open).** With the benches' LO drive, codes 10
+  to 28 (18, 19 and 20 among them) give their best at code 20, 27.0 dB against 30, with V_n 3.5
+  degrees ahead of V_r. The schematic branch bench had put the phase there at 3.25 degrees (make
+  crossings-branch on commit 60aa5c3), the far end of the spread that one fixed phase trim cannot hold
+  (see the shallow null at ff, 1.32 V, -40 C above). The whole bench with the logic has not run there.
