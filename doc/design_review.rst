@@ -257,10 +257,11 @@ Review of the third round
 
 The circuit after the calibration and gain rounds was read at review with a clean-clone run at commit
 22e0206, the holds through every sample and strobe at slow_cold, the whole bench with two mismatch draws
-at slow_cold and fast_hot and at two crossings, and a short Magic script that took a MOS, a MIM array and
-an rppd through signoff's DRC, LVS and extraction. Its findings R21 to R30 are kept here, and R31, found on the extracted core, after them. R24 to R27 and
-R30 belong to the drawn core, the model and the noise estimate, which are not built yet, so they carry
-their planned test only. Run R-11 is the clean-clone signoff run of the README, and R-10 the one before it.
+at slow_cold and fast_hot and at two crossings, and a short Magic script that took a MOS, a MIM array
+and an rppd through signoff's DRC, LVS and extraction. Its findings R21 to R30 are kept here, and R31,
+found on the extracted core, after them. R24 to R27 and R30 belong to the drawn core, the model and the
+noise estimate, which are not built yet, so they carry their planned test only. Run R-11 is the
+clean-clone signoff run of the README, and R-10 the one before it.
 
 .. list-table::
    :header-rows: 1

@@ -744,7 +744,8 @@ the GDS of `make layout`, as signoff/notch_core.toml extracts it) and every othe
 transistors, on commit 5b0d1dc, outside CI. Tones of -25 dBm at 850 and 900 MHz come from 50 ohm a side,
 the output drives the LNA load of chip_drive (250 fF a side, 5 kohm differential), the logic pins are
 idle and the trim code is held at each code by fixed levels. The rejection is read over the last 20 ns,
-after eight notch-tank time constants, where the 850 MHz output still moves by at most 1.3% a period.
+after eight notch-tank time constants, where the 850 MHz output still moves by at most 1.3% a period. The
+decks of these runs are not kept in the project, and no make target repeats them yet.
 
 - **Rejection at slow_cold follows the LO drive (open).** At slow_cold (ss, 1.08 V, -40 C, wcs
   passives) three drives of 25% phases give:
